@@ -1,0 +1,41 @@
+export PYTHONPATH := $(CURDIR)/python
+export TMPDIR ?= /tmp
+
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CONTROLLER := build/rtl/controller.spice
+
+.PHONY: all gmid controller test check convert signoff clean
+
+all: gmid controller
+
+gmid:
+	python3 -m weir.gmid build
+
+controller: $(CONTROLLER)
+
+build/rtl/cells.lib: $(LIBERTY)
+	mkdir -p build/rtl
+	cp $< $@
+
+build/rtl/controller.json: rtl/controller.sv rtl/synth.ys build/rtl/cells.lib
+	yosys -q -l build/rtl/synth.log rtl/synth.ys
+
+$(CONTROLLER): build/rtl/controller.json python/weir/netlist.py
+	python3 -m weir.netlist $< controller $@
+
+test:
+	python3 -m pytest -q tests
+
+convert: all
+	signoff sim signoff/weir.toml levels --corner tt
+
+signoff: all
+	signoff run signoff/weir.toml
+
+check: all test
+	@echo "pending rows (signoff/pending):"
+	@cat signoff/pending
+	signoff run signoff/weir.toml
+
+clean:
+	rm -rf build

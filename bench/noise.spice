@@ -1,0 +1,139 @@
+input-referred noise of the column, estimated from .noise in the sampled and decision states
+.include pixel.spice
+
+.param fd=2.0
+
+* supplies, references and bench current
+vdda vdda_s 0 {vdd}
+rdda vdda_s vdda 0.5 noisy=0
+vrefp vrefp_s 0 dc 1.4 ac 0
+rrefp vrefp_s vrefp 5
+vrefn vrefn_s 0 dc 0.6 ac 0
+rrefn vrefn_s vrefn 5
+vibias ibias 0 {vdd}
+iref ibias iref 2u
+vpix vpix 0 {vpix}
+
+* pixel on its column line, row selected
+vfd fd_s 0 dc {fd} ac 1
+rfd fd_s fd 1k noisy=0
+xpix col fd 0 vpix 0 pixel
+* estimated column line load
+ccol col 0 1p
+
+* digital inputs held at the sampled state
+vsample sample_s 0 {vdd}
+rsample sample_s sample 1k
+vphi1 phi1_s 0 0
+rphi1 phi1_s phi1 1k
+vphi2 phi2_s 0 {vdd}
+rphi2 phi2_s phi2 1k
+vpda pda_s 0 0
+rpda pda_s pda 1k
+vmsb d9_s 0 0
+rd9 d9_s d9 1k
+vlsb lsb_s 0 0
+rd8 lsb_s d8 1k
+rd7 lsb_s d7 1k
+rd6 lsb_s d6 1k
+rd5 lsb_s d5 1k
+rd4 lsb_s d4 1k
+rd3 lsb_s d3 1k
+rd2 lsb_s d2 1k
+rd1 lsb_s d1 1k
+rd0 lsb_s d0 1k
+
+* lclk is low for .op, .ac and .noise and rises at 1 ns in the latch transient
+vlclk lclk_s 0 pulse(0 {vdd} 1n 100p 100p 4n 10n)
+rlclk lclk_s lclk 1k
+
+xload col vbn vbnc 0 sf_load
+xdac col vrefp vrefn vcm xt d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 sample phi1 vdda 0 cdac
+xcomp xt cmp vcm vbp vbc phi1 phi2 lclk vdda 0 comparator_core
+xbias iref pda vbn vbnc vbp vbc vcm vdda 0 bias_gen
+
+* floating nodes get their dc through silent resistors: xt from po (autozero level) and the latch inputs from vcm
+* the names reach inside xcomp because ngspice flattens subcircuit nets to these names
+rxt xcomp.po xt 1t noisy=0
+rvx xcomp.vx vcm 1t noisy=0
+rvr xcomp.vr vcm 1t noisy=0
+
+* estimated wire loads of the column
+cw_xt xt 0 2f
+cw_cmp cmp 0 10f
+cw_vbn vbn 0 15f
+cw_vbnc vbnc 0 15f
+cw_vbp vbp 0 10f
+cw_vbc vbc 0 10f
+cw_vcm vcm 0 20f
+
+.control
+set num_threads=1
+set filetype=ascii
+
+* state s, sampled on c2
+* lower edge 227 khz is 1/(2 pi 0.7 us): slower noise is common to the sample and the last decision
+op
+let supply = v(vdda_s)
+let trip = 0.75*supply
+print v(col) v(xt) v(xcomp.po) v(vcm) v(vbn) v(vbc)
+echo "col_v = $&v(col)" > noise_op.txt
+let c_unit = @c.xdac.xc9_0.c1[capacitance]
+let c_bridge = @c.xdac.xcbridge.c1[capacitance]
+let c2 = @c.xcomp.xsample.xc2.c1[capacitance]
+let c2_dummy = @c.xcomp.xreference.xc2.c1[capacitance]
+let c1 = 15*c_unit + c_bridge*64*c_unit/(c_bridge + 64*c_unit)
+
+ac dec 20 227k 20g
+let gain_s = abs(v(xcomp.po)/v(col))
+meas ac gain_s_low find gain_s at=227k
+let gain_s_db = db(gain_s)
+let corner_db = db(gain_s_low) - 3
+meas ac f_preamp when gain_s_db=corner_db
+let tau_preamp = 1/(2*pi*f_preamp)
+noise v(xcomp.po) vfd dec 20 227k 20g 1
+setplot noise2
+write noise_sampled.raw all
+setplot noise1
+destroy noise1
+
+* state d, the decision on a mid code
+alter vsample dc=0
+alter vphi2 dc=0
+alter vmsb dc=$&supply
+alter vrefp ac=1
+alter vrefn ac=1
+alter vfd ac=0
+op
+print v(xcomp.vx) v(xcomp.vr) v(xcomp.po) v(xt) v(xdac.bottom9) v(xdac.bottom5)
+ac dec 20 227k 20g
+let gain_d = abs(v(xcomp.vx)/v(xdac.bottom9))
+meas ac gain_d_low find gain_d at=227k
+noise v(xcomp.vx) vrefp dec 20 227k 20g 1
+setplot noise2
+write noise_decision.raw all
+
+* latch integration from lclk rising with both inputs at vcm
+save v(lclk) v(xcomp.x1) v(xcomp.x2) @m.xcomp.xl2.msky130_fd_pr__nfet_01v8[gm] @m.xcomp.xl2.msky130_fd_pr__nfet_01v8[id]
+let half = supply/2
+tran 5p 3n
+meas tran t_clock when v(lclk)=$&half rise=1
+let t_sense = t_clock + 50p
+meas tran t_trip when v(xcomp.x1)=$&trip fall=1
+meas tran gm_latch find @m.xcomp.xl2.msky130_fd_pr__nfet_01v8[gm] at=$&t_sense
+meas tran id_latch find @m.xcomp.xl2.msky130_fd_pr__nfet_01v8[id] at=$&t_sense
+let t_integrate = t_trip - t_clock
+
+echo "c1_f = $&c1" >> noise_op.txt
+echo "c2_f = $&c2" >> noise_op.txt
+echo "c2_dummy_f = $&c2_dummy" >> noise_op.txt
+echo "gain_sampled = $&gain_s_low" >> noise_op.txt
+echo "tau_preamp_s = $&tau_preamp" >> noise_op.txt
+echo "gain_decision = $&gain_d_low" >> noise_op.txt
+echo "gm_latch_s = $&gm_latch" >> noise_op.txt
+echo "id_latch_a = $&id_latch" >> noise_op.txt
+echo "t_integrate_s = $&t_integrate" >> noise_op.txt
+echo "f_low_hz = 227e3" >> noise_op.txt
+print c1 c2 c2_dummy gain_s_low tau_preamp gain_d_low gm_latch id_latch t_integrate
+.endc
+.end

@@ -1,0 +1,34 @@
+power: three conversions at a mid-range level, every supply and reference and the column current
+.include harness.spice
+
+vpd pd 0 0
+vfd fd_s 0 2.0
+
+.control
+set num_threads=1
+save v(vdda_s) i(vdda) v(vddd_s) i(vddd) v(vrefp_s) i(vrefp) v(vrefn_s) i(vrefn) v(ibias) i(vibias) v(vpix) i(vpix)
+tran 1n 4.75u
+
+* three whole frames, from one c0 to the next but two
+let p_vdda = -v(vdda_s) * i(vdda)
+let p_vddd = -v(vddd_s) * i(vddd)
+let p_refp = -v(vrefp_s) * i(vrefp)
+let p_refn = -v(vrefn_s) * i(vrefn)
+let p_iref = -v(ibias) * i(vibias)
+let p_pix = -v(vpix) * i(vpix)
+meas tran a_vdda avg p_vdda from=1.75u to=4.75u
+meas tran a_vddd avg p_vddd from=1.75u to=4.75u
+meas tran a_refp avg p_refp from=1.75u to=4.75u
+meas tran a_refn avg p_refn from=1.75u to=4.75u
+meas tran a_iref avg p_iref from=1.75u to=4.75u
+meas tran a_pix avg p_pix from=1.75u to=4.75u
+let p_uw = (a_vdda + a_vddd + a_refp + a_refn + a_iref + a_pix) * 1e6
+let vdda_uw = a_vdda * 1e6
+let vddd_uw = a_vddd * 1e6
+let pixel_uw = a_pix * 1e6
+echo "vdda_uw = $&vdda_uw"
+echo "vddd_uw = $&vddd_uw"
+echo "pixel_uw = $&pixel_uw"
+echo "p_uw = $&p_uw"
+.endc
+.end

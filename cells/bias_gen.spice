@@ -1,0 +1,53 @@
+.subckt bias_gen IREF PDA VBN VBNC VBP VBC VCM VDDA VSS
+
+* power-down inverter
+xpi pdab PDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* logic, minimum length
+xni pdab PDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* logic, minimum length
+
+* reference diode and vbn filter
+xn1 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* gm/id 6, l 4: one tenth of the sf_load sink, long for low flicker noise
+xrn IREF VBN VSS sky130_fd_pr__res_high_po_0p35 l=3
+* about 10 kohm, small beside the diode's 80 kohm so that it adds little noise
+xcn VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* about 0.85 pf: sets the filter against wake-up, since the diode slews it with iref alone
+xsn IREF PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* shunts iref and pulls vbn to vss through the resistor
+
+* preamp load bias
+xnp VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* gm/id 6, l 4: copy of the reference diode, gate on the filtered vbn
+xpp VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gm/id 10, l 1: one finger of the preamp load
+xcp VDDA VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* about 0.8 pf filter
+xsp VBP pdab VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pulls vbp to vdda
+
+* preamp cascode bias
+xpc VBC VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gm/id 10, l 1: copy of the vbp diode
+xnc VBC VBC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* gm/id 5, l 6: diode of the preamp cascodes
+xsc VBC PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pulls vbc to vss
+
+* sink cascode bias
+xpk VBNC VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gm/id 10, l 1: copy of the vbp diode
+xnk VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=9 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* gm/id 3, l 9: holds the sink drain near 0.4 v
+xsk VBNC PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pulls vbnc to vss
+
+* common mode
+* vcm stays on in power-down, so it comes from the supply and not from iref
+xpu VCM VCM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* equal diodes in their own wells put vcm at half the supply, 0.37 ua at fast
+xpd VSS VSS VCM VCM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* equal diodes in their own wells put vcm at half the supply, 0.37 ua at fast
+xcm VSS VCM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* about 1.7 pf decoupling
+.ends
