@@ -4,9 +4,12 @@ export TMPDIR ?= /tmp
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONTROLLER := build/rtl/controller.spice
 
-.PHONY: all gmid controller test check convert signoff clean
+.PHONY: all deps gmid controller test check convert signoff clean
 
-all: gmid controller
+all: deps gmid controller
+
+deps:
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 gmid:
 	python3 -m weir.gmid build
@@ -23,7 +26,7 @@ build/rtl/controller.json: rtl/controller.sv rtl/synth.ys build/rtl/cells.lib
 $(CONTROLLER): build/rtl/controller.json python/weir/netlist.py
 	python3 -m weir.netlist $< controller $@
 
-test:
+test: deps
 	python3 -m pytest -q tests
 
 convert: all

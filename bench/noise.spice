@@ -52,11 +52,12 @@ xdac col vrefp vrefn vcm xt d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 sample phi1 vdda 0 cda
 xcomp xt cmp vcm vbp vbc phi1 phi2 lclk vdda 0 comparator_core
 xbias iref pda vbn vbnc vbp vbc vcm vdda 0 bias_gen
 
-* floating nodes get their dc through silent resistors: xt from po (autozero level) and the latch inputs from vcm
-* the names reach inside xcomp because ngspice flattens subcircuit nets to these names
-rxt xcomp.po xt 1t noisy=0
-rvx xcomp.vx vcm 1t noisy=0
-rvr xcomp.vr vcm 1t noisy=0
+* floating nodes get their dc without adding noise, named inside xcomp as ngspice flattens them
+* the open phi1 switch and gmin leak far more than a 1 tohm resistor carries, so xt takes its autozero level
+* from po through an inductor instead. 1e6 h is open across the band and resonates with c1 near 1 khz.
+lxt xcomp.po xt 1meg
+rvx xcomp.vx vcm 1g noisy=0
+rvr xcomp.vr vcm 1g noisy=0
 
 * estimated wire loads of the column
 cw_xt xt 0 2f
@@ -66,74 +67,91 @@ cw_vbnc vbnc 0 15f
 cw_vbp vbp 0 10f
 cw_vbc vbc 0 10f
 cw_vcm vcm 0 20f
+cw_pda pda 0 10f
+cw_sample sample 0 25f
+cw_phi1 phi1 0 25f
+cw_phi2 phi2 0 10f
+cw_lclk lclk 0 10f
 
 .control
 set num_threads=1
 set filetype=ascii
 
 * state s, sampled on c2
-* lower edge 227 khz is 1/(2 pi 0.7 us): slower noise is common to the sample and the last decision
+* the band starts at 227 khz, 1/(2 pi 0.7 us): slower noise is common to the sample and the last decision
 op
-let supply = v(vdda_s)
-let trip = 0.75*supply
 print v(col) v(xt) v(xcomp.po) v(vcm) v(vbn) v(vbc)
-echo "col_v = $&v(col)" > noise_op.txt
+set supply = $&v(vdda_s)
 let c_unit = @c.xdac.xc9_0.c1[capacitance]
 let c_bridge = @c.xdac.xcbridge.c1[capacitance]
-let c2 = @c.xcomp.xsample.xc2.c1[capacitance]
-let c2_dummy = @c.xcomp.xreference.xc2.c1[capacitance]
 let c1 = 15*c_unit + c_bridge*64*c_unit/(c_bridge + 64*c_unit)
+set c1 = $&c1
+set c2 = $&@c.xcomp.xsample.xc2.c1[capacitance]
+set c2_dummy = $&@c.xcomp.xreference.xc2.c1[capacitance]
+set col = $&v(col)
 
 ac dec 20 227k 20g
 let gain_s = abs(v(xcomp.po)/v(col))
-meas ac gain_s_low find gain_s at=227k
+meas ac gain_sampled find gain_s at=227k
 let gain_s_db = db(gain_s)
-let corner_db = db(gain_s_low) - 3
+let corner_db = db(gain_sampled) - 3
 meas ac f_preamp when gain_s_db=corner_db
-let tau_preamp = 1/(2*pi*f_preamp)
+set gain_sampled = $&gain_sampled
+set f_preamp = $&f_preamp
+
 noise v(xcomp.po) vfd dec 20 227k 20g 1
 setplot noise2
 write noise_sampled.raw all
-setplot noise1
-destroy noise1
+destroy all
 
 * state d, the decision on a mid code
+* the latch sees vx against vr, so the reference side's noise counts too
 alter vsample dc=0
 alter vphi2 dc=0
-alter vmsb dc=$&supply
+alter vmsb dc=$supply
 alter vrefp ac=1
 alter vrefn ac=1
 alter vfd ac=0
 op
 print v(xcomp.vx) v(xcomp.vr) v(xcomp.po) v(xt) v(xdac.bottom9) v(xdac.bottom5)
+
 ac dec 20 227k 20g
 let gain_d = abs(v(xcomp.vx)/v(xdac.bottom9))
-meas ac gain_d_low find gain_d at=227k
-noise v(xcomp.vx) vrefp dec 20 227k 20g 1
+meas ac gain_decision find gain_d at=227k
+set gain_decision = $&gain_decision
+
+noise v(xcomp.vx,xcomp.vr) vrefp dec 20 227k 20g 1
 setplot noise2
 write noise_decision.raw all
+destroy all
 
 * latch integration from lclk rising with both inputs at vcm
-save v(lclk) v(xcomp.x1) v(xcomp.x2) @m.xcomp.xl2.msky130_fd_pr__nfet_01v8[gm] @m.xcomp.xl2.msky130_fd_pr__nfet_01v8[id]
-let half = supply/2
-tran 5p 3n
-meas tran t_clock when v(lclk)=$&half rise=1
-let t_sense = t_clock + 50p
-meas tran t_trip when v(xcomp.x1)=$&trip fall=1
-meas tran gm_latch find @m.xcomp.xl2.msky130_fd_pr__nfet_01v8[gm] at=$&t_sense
-meas tran id_latch find @m.xcomp.xl2.msky130_fd_pr__nfet_01v8[id] at=$&t_sense
+* the integration ends when x1 has fallen by a pmos threshold and the cross-coupled pair takes over
+* 1e6 h on xt stopped the fast corner's first time step, and 1 h is still open over 3 ns
+save v(lclk) v(xcomp.x1) @m.xcomp.xl2.msky130_fd_pr__nfet_01v8[gm] @m.xcomp.xl2.msky130_fd_pr__nfet_01v8[id]
+alter lxt 1
+tran 2p 3n
+let half = $supply/2
+let trip = $supply - 0.45
+meas tran t_clock when v(lclk)=half rise=1
+meas tran t_trip when v(xcomp.x1)=trip fall=1
+meas tran gm_latch avg @m.xcomp.xl2.msky130_fd_pr__nfet_01v8[gm] from=t_clock to=t_trip
+meas tran id_latch avg @m.xcomp.xl2.msky130_fd_pr__nfet_01v8[id] from=t_clock to=t_trip
 let t_integrate = t_trip - t_clock
+set gm_latch = $&gm_latch
+set id_latch = $&id_latch
+set t_integrate = $&t_integrate
 
-echo "c1_f = $&c1" >> noise_op.txt
-echo "c2_f = $&c2" >> noise_op.txt
-echo "c2_dummy_f = $&c2_dummy" >> noise_op.txt
-echo "gain_sampled = $&gain_s_low" >> noise_op.txt
-echo "tau_preamp_s = $&tau_preamp" >> noise_op.txt
-echo "gain_decision = $&gain_d_low" >> noise_op.txt
-echo "gm_latch_s = $&gm_latch" >> noise_op.txt
-echo "id_latch_a = $&id_latch" >> noise_op.txt
-echo "t_integrate_s = $&t_integrate" >> noise_op.txt
-echo "f_low_hz = 227e3" >> noise_op.txt
-print c1 c2 c2_dummy gain_s_low tau_preamp gain_d_low gm_latch id_latch t_integrate
+echo "col_v = $col" > noise_op.txt
+echo "c1_f = $c1" >> noise_op.txt
+echo "c2_f = $c2" >> noise_op.txt
+echo "c2_dummy_f = $c2_dummy" >> noise_op.txt
+echo "gain_sampled = $gain_sampled" >> noise_op.txt
+echo "f_preamp_hz = $f_preamp" >> noise_op.txt
+echo "gain_decision = $gain_decision" >> noise_op.txt
+echo "gm_latch_s = $gm_latch" >> noise_op.txt
+echo "id_latch_a = $id_latch" >> noise_op.txt
+echo "t_integrate_s = $t_integrate" >> noise_op.txt
+echo "swing_v = 0.45" >> noise_op.txt
 .endc
 .end

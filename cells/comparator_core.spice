@@ -1,13 +1,14 @@
 .subckt comparator_preamp XT PO VBC VDDA VSS
 xm1 n1 XT VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=10 ad=1.16 as=1.39 pd=10.7 ps=12.5
-* gm/id 15, l 0.15: gain about 15 with the load resistor, small cgs on xt
+* gm/id 16, l 0.15: gain about 15 with the load resistor, small cgs on xt
 xm2 PO VBC n1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=4 ad=0.58 as=0.70 pd=6.0 ps=7.0
-* gm/id 14, l 0.15: cascode, keeps miller capacitance off xt
+* gm/id 14, l 0.25: cascode, keeps miller capacitance off xt
 
 * the load is a resistor to vdda, not a current source, so the gain holds over the 0.35 v of output swing
 * at t2. with its current set by vdda - po the gain stays near 15 at every corner.
-xrl VDDA PO VSS sky130_fd_pr__res_high_po_0p35 l=44
+xrl VDDA PO VSS sky130_fd_pr__res_high_po_0p35 l=47
 xcl PO VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+* load cap: with c2 it sets the noise bandwidth and a 4 ns pole
 
 .ends comparator_preamp
 
@@ -16,23 +17,29 @@ xcl PO VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 * xs2 opens on phi1 itself, xs1 one gate later, so that xs1's charge never reaches xt. the middle node goes
 * to vcm only after xs1 is open.
 xi1 PHI1B PHI1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* logic, l 0.15: minimum inverter
 xi2 PHI1B PHI1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* logic, l 0.15: minimum inverter
 xi3 PHI1D PHI1B VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* logic, l 0.15: drives xs1's gate
 xi4 PHI1D PHI1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* logic, l 0.15: drives xs1's gate
 xi5 PHI1E PHI1D VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* logic, l 0.15: minimum inverter
 xi6 PHI1E PHI1D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* logic, l 0.15: minimum inverter
 
 * t-switch, middle held at vcm while open
 xs1 PO PHI1D AZM VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* switch, l 0.15: 1 kohm at ss, 1.62 v, -40 c, its charge goes to po
+* switch, l 0.15: wide for phase margin, its charge goes to po
 xs2 AZM PHI1 XT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* switch, l 0.15: 4 kohm at ss, 1.62 v, -40 c, small for k and the pedestal
+* switch, l 0.15: 60 degrees at slow with cap-high c1, small for k and the pedestal
 xs3 AZM PHI1E VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* switch, minimum size
+* switch, l 0.15: minimum size, holds the middle node
 
 * half-size dummy on xt takes back the half of xs2's charge that goes to xt
 xs4 XT PHI1B XT VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* dummy, half of xs2
+* dummy, l 0.15: half of xs2
 .ends comparator_autozero
 
 .subckt comparator_sample PO VX VCM PHI2 VSS
@@ -42,6 +49,7 @@ xs5 VX PHI2 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 .ends comparator_sample
 
 .subckt comparator_core XT CMP VCM VBP VBC PHI1 PHI2 LCLK VDDA VSS
+* vbp connects to nothing. the preamp's resistor load needs no bias, and the pin stays for the port order.
 xpreamp XT PO VBC VDDA VSS comparator_preamp
 xautozero PO XT VCM PHI1 VDDA VSS comparator_autozero
 
@@ -49,7 +57,7 @@ xautozero PO XT VCM PHI1 VDDA VSS comparator_autozero
 * the dummy c2 sits on a copy of po's load, so that the latch's kickback moves vx and vr alike
 xsample PO VX VCM PHI2 VSS comparator_sample
 xreference POR VR VCM PHI2 VSS comparator_sample
-xrr VDDA POR VSS sky130_fd_pr__res_high_po_0p35 l=44
+xrr VDDA POR VSS sky130_fd_pr__res_high_po_0p35 l=47
 xcr POR VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 xdr1 POR VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * off, copy of xs1's junction on po
@@ -58,38 +66,60 @@ xdr2 POR VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=4 ad=0.58 as=0.70 pd=
 
 * strongarm
 xl1 tail LCLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* tail switch
+* tail switch, l 0.15: evaluates on lclk
 xl2 p1 VX tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 * l 0.5: 6 mv offset sigma
 xl3 p2 VR tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 * l 0.5: 6 mv offset sigma
 xl4 x1 x2 p1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* l 0.15: latch pair, fast regeneration
 xl5 x2 x1 p2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* l 0.15: latch pair, fast regeneration
 xl6 x1 x2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* l 0.15: latch pair, fast regeneration
 xl7 x2 x1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* l 0.15: latch pair, fast regeneration
 xr1 x1 LCLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* reset, l 0.15: minimum size, 31 ns to reset
 xr2 x2 LCLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* reset, l 0.15: minimum size, 31 ns to reset
 xr3 p1 LCLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* reset, l 0.15: minimum size, 31 ns to reset
 xr4 p2 LCLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* reset, l 0.15: minimum size, 31 ns to reset
 
 * buffers keep the sr latch's state off x1 and x2
 * without them the latch's miller charge slowed the side that had to flip, about 10 mv of hysteresis at vx
 xb1 s x1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* logic, l 0.15: minimum inverter
 xb2 s x1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* logic, l 0.15: minimum inverter
 xb3 r x2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* logic, l 0.15: minimum inverter
 xb4 r x2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* logic, l 0.15: minimum inverter
 
 * sr latch holds the decision through reset
 xq1 q1 r VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* logic, l 0.15: minimum nor latch
 xq2 q qb q1 VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* logic, l 0.15: minimum nor latch
 xq3 q r VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* logic, l 0.15: minimum nor latch
 xq4 q qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* logic, l 0.15: minimum nor latch
 xq5 q5 s VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* logic, l 0.15: minimum nor latch
 xq6 qb q q5 VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* logic, l 0.15: minimum nor latch
 xq7 qb s VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* logic, l 0.15: minimum nor latch
 xq8 qb q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* logic, l 0.15: minimum nor latch
 
 * output driver
 xo1 CMP qb VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* logic, l 0.15: drives the controller input and wire
 xo2 CMP qb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* logic, l 0.15: drives the controller input and wire
 .ends comparator_core

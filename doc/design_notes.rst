@@ -1,0 +1,59 @@
+Design notes
+============
+
+Each entry is a failure met while the column was designed: what failed, its cause and its fix.
+
+Column benches
+--------------
+
+No dc level search in the column
+   The first levels bench searched the floating-diffusion level for each column target with a dc sweep of the
+   whole column, and found no crossing. At dc the reset source is low, so the controller holds power-down and
+   the sink carries no current. The search now runs on a replica of the follower, sink and bias generator on
+   their own supplies (bench/replica.spice), which the transient leaves idle.
+
+Controller netlist with undriven outputs
+   The first Yosys run mapped the controller to cells whose pins it did not know, so every output was
+   reported undriven. The Liberty file is now read as a library of blackboxes before synthesis.
+
+Whole-column run time
+   A controller-only transient of 3 us at a 0.1 ns step took 12 minutes. Of a 0.5 us run, 77 s went to
+   expanding and parsing the kit's device subcircuits and 58 s per microsecond to the analysis. The benches
+   now step at 1 ns, which the timestep control refines at the edges, and each whole-column run stays under
+   10 us. The controller's trial pointer is decoded from the phase count rather than held in ten more
+   flip-flops.
+
+Source-follower load and bias generator
+---------------------------------------
+
+MOS filter capacitors wired on their drains
+   Both MOS capacitors of the bias filters had their drains on the filtered node and their gates at VSS, so
+   nothing was filtered: VBN showed 394 uV of noise and settled falsely fast. The gates are now on the nodes.
+
+Narrow-width threshold shift in the sink mirror
+   A 0.84 um diode mirrored into 2.1 um sink fingers gave 23.8 uA at the slow corner. The sink is now ten
+   fingers of the diode's own width.
+
+Flicker noise of a short diode
+   With the reference diode at L = 2 um its flicker noise gave 151 of VBN's 168 uV. The diode and the sink
+   moved to L = 4 um.
+
+Sink cascode out of saturation at the fast corner
+   With the VBNC diode at L = 10 um the cascode lost saturation at COL = 0.6 V on the fast corner (-10 mV of
+   margin). The diode is now 9 um long and the cascode 8 um wide.
+
+CDAC
+----
+
+Bridge node not reset at the slow corner
+   A low-threshold NMOS passing VCM at ss and -40 C measured 124 to 616 kOhm, and in the second conversion
+   the bridge node fell only to 0.63 V. A low-threshold PMOS driven by a local PHI1 inverter now closes beside
+   it, and the node settles to VCM within 4 uV before PHI1 falls.
+
+Bridge reset PMOS leaking at 105 C
+   At L = 0.35 um the reset PMOS leaked about 0.18 nA with the bridge node at 1.65 V, because its gate was only
+   0.33 V above the node. At L = 1 um it leaks about 4 pA.
+
+Bridge capacitor after the reset switch grew
+   The added junction raised the bridge node to about 2.7 fF and the bridge weight error at the fast corner to
+   0.27 LSB. Cb was resized for that load, and the error is under 0.1 LSB at every corner.
