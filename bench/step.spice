@@ -10,7 +10,7 @@ set num_threads=1
 
 * fd for each pedestal and for the pedestal plus 20 mv
 dc vfd 0.8 3.2 0.005
-let p = vector(40)
+let p = vector(32)
 let n = 0
 let j = 0
 while j < 4
@@ -19,20 +19,18 @@ while j < 4
   meas dc low find v(fd_s) when v(colr)=base
   meas dc high find v(fd_s) when v(colr)=top
 
-* without step in frame 2j, with step in frame 2j+1
-  let start = 2 * j * 1e-6 + 0.13e-6
-  let edge = (2 * j + 1) * 1e-6 + 0.003e-6
+* frame 2j converts the pedestal, frame 2j+1 the pedestal with the step 3 ns after its phi1 clock edge
+  let start = 2 * j * 1e-6 + 0.129e-6
+  let edge = (2 * j + 2) * 1e-6 + 0.003e-6
   let p[n] = start
   let p[n + 1] = low
   let p[n + 2] = edge
   let p[n + 3] = low
   let p[n + 4] = edge + 0.2e-9
   let p[n + 5] = high
-  let p[n + 6] = edge + 0.129e-6
+  let p[n + 6] = edge + 0.125e-6
   let p[n + 7] = high
-  let p[n + 8] = edge + 0.130e-6
-  let p[n + 9] = low
-  let n = n + 10
+  let n = n + 8
   let j = j + 1
 end
 let p[0] = 0

@@ -42,6 +42,13 @@ Sink cascode out of saturation at the fast corner
    With the VBNC diode at L = 10 um the cascode lost saturation at COL = 0.6 V on the fast corner (-10 mV of
    margin). The diode is now 9 um long and the cascode 8 um wide.
 
+Decoupling the preamp cascode gate
+   A MOS capacitor of about 0.85 pF on VBC took the bias generator's noise term at 105 C from 160 to 70 uV,
+   but VBC then charged from VSS at 2 uA after power-down release and settled about 1 us later. The first
+   conversion after release came out 10 LSB low while the preamp's cascode gate still moved between the sample
+   and the decisions. The capacitor was taken out, so the noise row stays open, and VBC needs a source that
+   is both quiet and fast to wake.
+
 CDAC
 ----
 

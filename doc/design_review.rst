@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan of the column was read against the requirements by reviewers who had no part in it, working
+concrete cases by hand at the worst corner. Each finding below gives the failing case, its severity, the fix
+taken into the design or the reason for none, and the test or run that covers it, with that run's first
+result. Results name their run: ``signoff run signoff/weir.toml`` of 2026-12-23 on the schematic (all blocks as
+transistors, estimated wire loads), unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by, first result
+   * - DR-1
+     - A pixel follower of 1 um by 0.5 um gives gm + gmb of 90 to 130 uS at 20 uA, so the column time constant
+       is 8 to 11 ns and only 88 to 94% of a step 2 ns after PHI1 falls is present at PHI2 falling.
+     - serious
+     - The bench follower is 4 um by 0.5 um (gm/ID 9). gm + gmb is 214 to 316 uS over COL 0.6 to 1.4 V at every
+       corner, and the datasheet states it as an input condition.
+     - step_capture at every corner, with tau_col_ns printed by the step bench. FIRST_DR1
+   * - DR-2
+     - Cgs and Miller capacitance of a plain common-source input put 40 to 60 fF on XT, so k falls to 0.36 to
+       0.44 on the cap-low corner and offset and noise exceed their rows.
+     - serious
+     - The input device has a cascode and is 8 um by 0.15 um. A is about 15 and k is 0.68 to 0.78 with the
+       CDAC as its load.
+     - offset at three corners, A and k printed by the offset bench. FIRST_DR2
+   * - DR-3
+     - With PO(t2) about 0.6 V above its autozero level, a bit trial that drives PO low takes VX below ground,
+       and the PHI2 switch leaks charge off C2.
+     - serious
+     - VCM is made apart at half the supply. The cascode does not limit PO's low swing as the plan assumed: a bit
+       trial pulls PO to about 55 mV at the fast corner, so VX depends on PO(t2) staying low. Still open.
+     - step_capture and offset at the fast corner, vx_min_v printed by the step bench. FIRST_DR3
+   * - DR-4
+     - With the bridge node reset to XT, the MSB trials at a 1.38 V input drive it to -0.2 V and its reset
+       switch leaks about 9 LSB of charge at 105 C.
+     - serious
+     - The bridge node is reset to VCM while PHI1 is high, through a low-threshold transmission gate (an NMOS
+       alone did not reset it at the slow corner).
+     - convert and inl at the fast corner; bridge_min_v and bridge_max_v of the cdac bench. FIRST_DR4
+   * - DR-5
+     - A long-L NMOS as the PHI1 switch has 37 to 220 kOhm at the slow corner, which leaves the autozero loop 32
+       to 43 degrees of phase margin.
+     - serious
+     - The PHI1 switch is a T-switch of low-threshold NMOS, 4 kOhm on the XT side and 1 kOhm on the PO side at
+       the slow corner, its middle node at VCM while open.
+     - az_phase_margin at every corner, offset at the fast corner. FIRST_DR5
+   * - DR-6
+     - The synchroniser, a 16-clock wait and a 16-clock frame put the first DRDY 2.06 to 2.13 us after release,
+       so a wake-up measured to DRDY could never meet 1 us.
+     - serious
+     - Wake-up is measured from PD falling to PHI2 falling of the first conversion that, with every later one,
+       lies within 1 LSB of the steady code. The controller waits 8 clocks behind its synchroniser.
+     - wakeup and wakeup_1us at every corner, PD released between clock edges. FIRST_DR6
+   * - DR-7
+     - Taken raw, a PD edge in c13 or c14 stops the preamp while the last bits are decided, and DRDY still
+       flags a code up to 3 LSB wrong.
+     - moderate
+     - PDA is asserted with PD and released through two flip-flops, and a frame that sees PDA at any clock
+       edge ends without DRDY.
+     - the wake bench raises PD in c13 of a frame and prints overlapped_drdy. FIRST_DR7
+   * - DR-8
+     - The controller has about 1,400 transistors, so a corner needs 25 to 33 us of simulated time and CI
+       would not fit.
+     - moderate
+     - The count is taken from the synthesised netlist (1,616 transistors in 127 cells), and each whole-column
+       run stays at 8.75 us or less.
+     - CI time, printed by .ci/run; the README gives the time of one conversion at the slow corner.
+   * - DR-9
+     - MIM mismatch of 0.39% a unit gives 0.71 LSB sigma at the MSB, so the SNDR stretch row is near 54 dB in
+       the worst of 8 draws.
+     - moderate
+     - None in this version: C1 at 64 fF fixes the unit. No binding row changes.
+     - model_sndr stretch row, not built yet.
+   * - DR-10
+     - At the slow corner a standard NMOS or PMOS passing 1.0 V is nearly off, so the input switch and a
+       standard PHI2 switch stop working in mid-range.
+     - serious
+     - The input transmission gate, the PHI1, PHI2 and bridge-reset switches are low-threshold devices.
+     - tg_r_max_kohm of the cdac bench at the slow corner; convert and step_capture at the slow corner.
+       FIRST_DR10
+   * - R2-1
+     - The bias generator was missing from the noise estimate. Its reference diode shares VBN with the sink,
+       so mirrored 10 times its noise power is 10 times the sink's own, and the preamp's bias lines carry it
+       too.
+     - serious
+     - bias_gen is in both noise states. VBN and VBP are filtered by an RC, and the cascode gate VBC has a MOS
+       capacitor of about 0.85 pF, which took the bias term at 105 C from 160 to 70 uV. The noise row is still
+       open.
+     - noise row at 105 C, with the bias terms printed by the noise bench. FIRST_R21
