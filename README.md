@@ -35,7 +35,7 @@ The second runs the tests: the Python cases, then `signoff run` on every configu
     make convert
     make check
 
-The project needs ngspice, Yosys (with read_slang), the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and
+The project needs ngspice, Yosys (with read_slang), Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and
 pytest (installed by `make deps`), and `signoff`, the sign-off command of this machine. `signoff run` ends with
 one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed
 in signoff/pending, which `make check` prints first.
