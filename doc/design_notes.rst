@@ -46,8 +46,9 @@ Decoupling the preamp cascode gate
    A MOS capacitor of about 0.85 pF on VBC took the bias generator's noise term at 105 C from 160 to 70 uV,
    but VBC then charged from VSS at 2 uA after power-down release and settled about 1 us later. The first
    conversion after release came out 10 LSB low while the preamp's cascode gate still moved between the sample
-   and the decisions. The capacitor was taken out, so the noise row stays open, and VBC needs a source that
-   is both quiet and fast to wake.
+   and the decisions. The VBC branch now runs at 10 uA (five copies of the VBP diode into a diode of five
+   fingers) behind the same capacitor. It is within 0.04 mV of its final value 800 ns after release at tt and
+   slow, about as fast as VBN and VBP ahead of it, and the bias term at 105 C is 75 uV.
 
 CDAC
 ----
