@@ -4,8 +4,9 @@ Design review
 The plan of the column was read against the requirements by reviewers who had no part in it, working
 concrete cases by hand at the worst corner. Each finding below gives the failing case, its severity, the fix
 taken into the design or the reason for none, and the test or run that covers it, with that run's first
-result. Results name their run: ``signoff run signoff/weir.toml`` of 2026-12-23 on the schematic (all blocks as
-transistors, estimated wire loads), unless the row says otherwise.
+result. First results come from ``signoff run signoff/weir.toml`` on 2026-12-23 at commit f349d9e, on the
+schematic (all blocks as transistors with estimated wire loads), unless the row says otherwise. The VBC
+capacitor and the CDAC's longer logic PMOS came after that run.
 
 .. list-table::
    :header-rows: 1
@@ -22,49 +23,49 @@ transistors, estimated wire loads), unless the row says otherwise.
      - serious
      - The bench follower is 4 um by 0.5 um (gm/ID 9). gm + gmb is 214 to 316 uS over COL 0.6 to 1.4 V at every
        corner, and the datasheet states it as an input condition.
-     - step_capture at every corner, with tau_col_ns printed by the step bench. FIRST_DR1
+     - step_capture at every corner, with tau_col_ns printed by the step bench. First result: step_capture 98.15% (slow) to 106.16% (fast), tau_col_ns 3.69 to 5.59.
    * - DR-2
      - Cgs and Miller capacitance of a plain common-source input put 40 to 60 fF on XT, so k falls to 0.36 to
        0.44 on the cap-low corner and offset and noise exceed their rows.
      - serious
      - The input device has a cascode and is 8 um by 0.15 um. A is about 15 and k is 0.68 to 0.78 with the
        CDAC as its load.
-     - offset at three corners, A and k printed by the offset bench. FIRST_DR2
+     - offset at three corners, A and k printed by the offset bench. First result: offset 3.09 LSB at the slow corner; A 14.3 to 15.3 and k 0.68 (fast) to 0.78 (slow), so A k is 10.3 at the fast corner, under the 10.5 of the plan.
    * - DR-3
      - With PO(t2) about 0.6 V above its autozero level, a bit trial that drives PO low takes VX below ground,
        and the PHI2 switch leaks charge off C2.
      - serious
      - VCM is made apart at half the supply. The cascode does not limit PO's low swing as the plan assumed: a bit
        trial pulls PO to about 55 mV at the fast corner, so VX depends on PO(t2) staying low. Still open.
-     - step_capture and offset at the fast corner, vx_min_v printed by the step bench. FIRST_DR3
+     - step_capture and offset at the fast corner, vx_min_v printed by the step bench. First result: vx_min_v 0.363 V at the fast corner but 0.046 V at the slow corner.
    * - DR-4
      - With the bridge node reset to XT, the MSB trials at a 1.38 V input drive it to -0.2 V and its reset
        switch leaks about 9 LSB of charge at 105 C.
      - serious
      - The bridge node is reset to VCM while PHI1 is high, through a low-threshold transmission gate (an NMOS
        alone did not reset it at the slow corner).
-     - convert and inl at the fast corner; bridge_min_v and bridge_max_v of the cdac bench. FIRST_DR4
+     - convert and inl at the fast corner; bridge_min_v and bridge_max_v of the cdac bench. First result: bridge node 0.135 to 1.655 V at slow and 0.148 to 1.651 V at fast; inl 1.616 LSB at the fast corner, missed and open.
    * - DR-5
      - A long-L NMOS as the PHI1 switch has 37 to 220 kOhm at the slow corner, which leaves the autozero loop 32
        to 43 degrees of phase margin.
      - serious
      - The PHI1 switch is a T-switch of low-threshold NMOS, 4 kOhm on the XT side and 1 kOhm on the PO side at
        the slow corner, its middle node at VCM while open.
-     - az_phase_margin at every corner, offset at the fast corner. FIRST_DR5
+     - az_phase_margin at every corner, offset at the fast corner. First result: 64.2 degrees at slow, 88.5 at fast, 89.6 at tt.
    * - DR-6
      - The synchroniser, a 16-clock wait and a 16-clock frame put the first DRDY 2.06 to 2.13 us after release,
        so a wake-up measured to DRDY could never meet 1 us.
      - serious
      - Wake-up is measured from PD falling to PHI2 falling of the first conversion that, with every later one,
        lies within 1 LSB of the steady code. The controller waits 8 clocks behind its synchroniser.
-     - wakeup and wakeup_1us at every corner, PD released between clock edges. FIRST_DR6
+     - wakeup and wakeup_1us at every corner, PD released between clock edges. First result: 0.932 us at tt and slow, 2.931 us at fast (the first two conversions after release 2 LSB high); 1.931 us at fast after the VBC change, the first conversion still 2 LSB high.
    * - DR-7
      - Taken raw, a PD edge in c13 or c14 stops the preamp while the last bits are decided, and DRDY still
        flags a code up to 3 LSB wrong.
      - moderate
      - PDA is asserted with PD and released through two flip-flops, and a frame that sees PDA at any clock
        edge ends without DRDY.
-     - the wake bench raises PD in c13 of a frame and prints overlapped_drdy. FIRST_DR7
+     - the wake bench raises PD in c13 of a frame and prints overlapped_drdy. First result: overlapped_drdy 0 at every corner.
    * - DR-8
      - The controller has about 1,400 transistors, so a corner needs 25 to 33 us of simulated time and CI
        would not fit.
@@ -84,13 +85,28 @@ transistors, estimated wire loads), unless the row says otherwise.
      - serious
      - The input transmission gate, the PHI1, PHI2 and bridge-reset switches are low-threshold devices.
      - tg_r_max_kohm of the cdac bench at the slow corner; convert and step_capture at the slow corner.
-       FIRST_DR10
+       First result: step_capture 98.15% (slow) to 106.16% (fast), tau_col_ns 3.69 to 5.59.0
    * - R2-1
      - The bias generator was missing from the noise estimate. Its reference diode shares VBN with the sink,
        so mirrored 10 times its noise power is 10 times the sink's own, and the preamp's bias lines carry it
        too.
      - serious
      - bias_gen is in both noise states. VBN and VBP are filtered by an RC, and the cascode gate VBC has a MOS
-       capacitor of about 0.85 pF, which took the bias term at 105 C from 160 to 70 uV. The noise row is still
-       open.
-     - noise row at 105 C, with the bias terms printed by the noise bench. FIRST_R21
+       capacitor of about 0.85 pF fed at 10 uA so that it still wakes in time, which took the bias term at
+       105 C from 160 to 75 uV. The preamp's own noise now dominates, and the noise row is still open.
+     - noise row at 105 C, with the bias terms printed by the noise bench. First result: 393.9 uV at the fast corner without the VBC capacitor, 340.1 uV with it (bench reruns after the full run).
+
+Changes to the plan since the review
+------------------------------------
+
+These changes were made while the blocks were designed and have not had a review of their own yet.
+
+* The preamp load is a high-resistance poly resistor from VDDA to PO, not a PMOS current source. A current
+  source gives far more than the gain of about 15 that the noise and swing budgets assume, and a diode-type load
+  lost two thirds of its gain 0.1 V from its autozero point. The preamp current now follows VDDA - PO, and VBP is
+  generated but no longer used by comparator_core.
+* The cascode does not limit PO's low swing. A bit trial pulls PO to about 55 mV at the fast corner.
+* The bridge node is reset through a low-threshold transmission gate rather than an NMOS alone.
+* The pixel's row switch is a 3.3 V PMOS, so ROW is active low. A fully-on 3.3 V NMOS has negative thermal noise in
+  the kit's model, which would void the noise estimate.
+* The VBC branch of bias_gen runs at 10 uA behind a MOS capacitor (review case R2-1).

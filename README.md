@@ -24,7 +24,34 @@ pixel (bench) --COL (1 pF)--+--[sf_load]           VREFP VREFN (bench)
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic: all blocks as transistors with estimated wire loads, the controller as
+the kit's cell transistors. No block is drawn yet, so no figure comes from an extracted layout, and the model is
+not built. Full run: `signoff run signoff/weir.toml` on 2026-12-23 at commit f349d9e. Reruns:
+`signoff sim signoff/weir.toml BENCH --corner C` on 2026-12-23, after the changes to bias_gen (noise, power,
+wake) and to the CDAC's logic (pd_current).
+
+| row | limit | result | worst corner | run | status |
+|---|---|---|---|---|---|
+| convert_tt, code error at tt | at most 5.5 LSB | 0.93 LSB | tt | full run | met |
+| convert, code error | at most 5.5 LSB | 1.98 LSB | fast | full run | met |
+| inl, distance from the best-fit line | at most 1.5 LSB | 1.62 LSB | fast | full run | missed, pending |
+| step_capture | at least 95% | 98.2% | slow | full run | met |
+| offset, abs(mean) + 3 sigma of 20 | at most 4 LSB | 3.09 LSB | slow | full run | met |
+| noise at 105 C (an estimate from .noise) | at most 300 uV rms | 340.1 uV | fast | rerun | missed, pending |
+| wakeup | at most 2 us | 1.93 us | fast | rerun | met |
+| pd_current | at most 2 uA | 0.80 uA | fast | rerun | met |
+| power | at most 200 uW | 152.0 uW | tt | rerun | met |
+| c1 | at most 64 fF | 59.8 fF | slow | full run | met |
+| c2 | at most 50 fF | 44.7 fF | slow | full run | met |
+| az_phase_margin | at least 60 deg | 64.2 deg | slow | full run | met |
+| reset_test, unknown outputs | 0 | 0 | tt | `signoff sim signoff/weir.toml reset` | met |
+| model_match, logic_bench, flow rows | | not built | | | pending |
+| wakeup_1us (stretch) | at most 1 us | 1.93 us | fast | rerun | printed, missed |
+| model_sndr (stretch) | at least 56 dB | not built | | | printed |
+
+The follower transconductance gm + gmb is an input condition of the column: at least 175 uS at 20 uA (the bench
+pixel gives 214 to 316 uS over COL 0.6 to 1.4 V at every corner, so the column time constant is at most 6 ns).
+The pixel's own follower noise is not in the noise figure and is printed apart by the noise bench.
 
 ## Use
 
@@ -62,4 +89,9 @@ the way is in doc/design_notes.rst.
 ## CI
 
 .ci/run installs the Python packages, checks that the tools are present and calls `make check`, printing the
-time of each step. CI_FACTS
+time of each step. The controller is 127 cells and 1,616 transistors (printed by `make controller`).
+A whole-column run costs about 80 s to expand and parse the kit's device subcircuits and about 100 s of analysis
+for each microsecond of simulated time. In the full run the levels bench (8 conversions in 8.75 us) took 18.3 minutes at the
+slow corner, 16.0 at tt and 14.2 at fast, with eight runs sharing the cores, so one conversion at the slow corner
+costs about 1.9 minutes. signoff runs the benches in parallel, and the full
+run took 35 minutes on 8 cores.
