@@ -65,3 +65,40 @@ Bridge reset PMOS leaking at 105 C
 Bridge capacitor after the reset switch grew
    The added junction raised the bridge node to about 2.7 fF and the bridge weight error at the fast corner to
    0.27 LSB. Cb was resized for that load, and the error is under 0.1 LSB at every corner.
+
+Power-down leakage of the CDAC logic
+   The column drew 2.44 uA from VDDA in power-down at the fast corner, against a limit of 2 uA. A bench with a
+   supply for each block put 1.64 uA in the CDAC: its local gates had PMOS of L = 0.15 um, which leak about
+   8 nA/um at ff and 105 C. The logic PMOS are now 0.25 um long, and the CDAC draws 1 nA (column total 0.80 uA).
+
+Comparator core
+---------------
+
+Current-source preamp load
+   A PMOS current-source load with a diode-type copy of the input device had the right gain at the autozero
+   point and a third of it 0.1 V away. A poly resistor to VDDA now sets both the gain and the 4 ns pole.
+
+Load fingers against the bias diode
+   A 25 um load drawn in 5 um fingers carried 19.4 uA instead of 25 uA, and the gain spread from 11 to 21 over
+   the corners, because single-finger and multi-finger devices do not mirror alike.
+
+PHI1 pedestal
+   A half-size dummy on XT left -7.9 mV of pedestal, a full-size one +14 mV, and a wider PO-side switch -18 mV at
+   the fast corner. The XT side of the T-switch now opens first, one gate ahead of the PO side, with a half-size
+   dummy, which leaves -0.7 to -1.8 mV.
+
+Latch hysteresis
+   The SR latch's Miller charge on the StrongARM outputs slowed the side that had to flip, about 10 mV of
+   hysteresis at VX (1.3 LSB at the input). Inverters now buffer the StrongARM outputs.
+
+Uneven kickback
+   With the dummy C2 on VSS, the latch's kickback moved VX and VR unequally and gave -6 mV of offset. The dummy
+   now sits on a copy of PO's load.
+
+Column at the fast corner
+-------------------------
+
+First conversion after wake-up
+   At the fast corner the first conversion after power-down release comes out 2 LSB above the steady code
+   while the column voltage it samples is already settled, so the wake-up figure there is 1.93 us and not 0.93
+   us. The cause is not found yet.
