@@ -46,9 +46,11 @@ Decoupling the preamp cascode gate
    A MOS capacitor of about 0.85 pF on VBC took the bias generator's noise term at 105 C from 160 to 70 uV,
    but VBC then charged from VSS at 2 uA after power-down release and settled about 1 us later. The first
    conversion after release came out 10 LSB low while the preamp's cascode gate still moved between the sample
-   and the decisions. The VBC branch now runs at 10 uA (five copies of the VBP diode into a diode of five
-   fingers) behind the same capacitor. It is within 0.04 mV of its final value 800 ns after release at tt and
-   slow, about as fast as VBN and VBP ahead of it, and the bias term at 105 C is 75 uV.
+   and the decisions. A second try ran the VBC branch at 10 uA (five copies of the VBP diode into a diode of
+   five fingers) behind the same capacitor. VBC was then within 0.04 mV of its final value 800 ns after release
+   at tt and slow, the bias term at 105 C fell to 75 uV (total 340 uV), and the wake-up at the fast corner fell
+   from 2.93 to 1.93 us. It was taken out again with the CDAC change below, because the two together broke a
+   conversion at the slow corner.
 
 CDAC
 ----
@@ -69,7 +71,10 @@ Bridge capacitor after the reset switch grew
 Power-down leakage of the CDAC logic
    The column drew 2.44 uA from VDDA in power-down at the fast corner, against a limit of 2 uA. A bench with a
    supply for each block put 1.64 uA in the CDAC: its local gates had PMOS of L = 0.15 um, which leak about
-   8 nA/um at ff and 105 C. The logic PMOS are now 0.25 um long, and the CDAC draws 1 nA (column total 0.80 uA).
+   8 nA/um at ff and 105 C. With the logic PMOS 0.25 um long the CDAC drew 1 nA (column total 0.80 uA), but
+   in the next whole-column run, with the VBC change above, the level at 1.27 V converted 33 LSB high at the
+   slow corner: the trial of D5, the first bit of the LSB array, was kept when it should have been dropped.
+   Both changes were taken out before the cause was separated, so the power-down row stays open.
 
 Comparator core
 ---------------
@@ -100,5 +105,6 @@ Column at the fast corner
 
 First conversion after wake-up
    At the fast corner the first conversion after power-down release comes out 2 LSB above the steady code
-   while the column voltage it samples is already settled, so the wake-up figure there is 1.93 us and not 0.93
-   us. The cause is not found yet.
+   while the column voltage it samples is already settled, and so does the second, so the wake-up figure there
+   is 2.93 us and not 0.93 us. With the VBC branch at 10 uA only the first conversion was off. The cause is not
+   found yet.

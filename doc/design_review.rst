@@ -5,8 +5,8 @@ The plan of the column was read against the requirements by reviewers who had no
 concrete cases by hand at the worst corner. Each finding below gives the failing case, its severity, the fix
 taken into the design or the reason for none, and the test or run that covers it, with that run's first
 result. First results come from ``signoff run signoff/weir.toml`` on 2026-12-23 at commit f349d9e, on the
-schematic (all blocks as transistors with estimated wire loads), unless the row says otherwise. The VBC
-capacitor and the CDAC's longer logic PMOS came after that run.
+schematic (all blocks as transistors with estimated wire loads), unless the row says otherwise. Changes tried after
+that run and taken out again are in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -58,7 +58,7 @@ capacitor and the CDAC's longer logic PMOS came after that run.
      - serious
      - Wake-up is measured from PD falling to PHI2 falling of the first conversion that, with every later one,
        lies within 1 LSB of the steady code. The controller waits 8 clocks behind its synchroniser.
-     - wakeup and wakeup_1us at every corner, PD released between clock edges. First result: 0.932 us at tt and slow, 2.931 us at fast (the first two conversions after release 2 LSB high); 1.931 us at fast after the VBC change, the first conversion still 2 LSB high.
+     - wakeup and wakeup_1us at every corner, PD released between clock edges. First result: 0.932 us at tt and slow, 2.931 us at fast (the first two conversions after release 2 LSB high). Open.
    * - DR-7
      - Taken raw, a PD edge in c13 or c14 stops the preamp while the last bits are decided, and DRDY still
        flags a code up to 3 LSB wrong.
@@ -91,10 +91,11 @@ capacitor and the CDAC's longer logic PMOS came after that run.
        so mirrored 10 times its noise power is 10 times the sink's own, and the preamp's bias lines carry it
        too.
      - serious
-     - bias_gen is in both noise states. VBN and VBP are filtered by an RC, and the cascode gate VBC has a MOS
-       capacitor of about 0.85 pF fed at 10 uA so that it still wakes in time, which took the bias term at
-       105 C from 160 to 75 uV. The preamp's own noise now dominates, and the noise row is still open.
-     - noise row at 105 C, with the bias terms printed by the noise bench. First result: 393.9 uV at the fast corner without the VBC capacitor, 340.1 uV with it (bench reruns after the full run).
+     - bias_gen is in both noise states, and VBN and VBP are filtered by an RC. A MOS capacitor of about
+       0.85 pF on VBC, fed at 10 uA so that it still wakes in time, took the bias term at 105 C from 160 to
+       75 uV, but it was taken out again with another change that broke a conversion at the slow corner (see
+       the design notes). The noise row is still open.
+     - noise row at 105 C, with the bias terms printed by the noise bench. First result: 393.9 uV at the fast corner; 340.1 uV with the VBC capacitor in a bench rerun.
 
 Changes to the plan since the review
 ------------------------------------
@@ -109,4 +110,3 @@ These changes were made while the blocks were designed and have not had a review
 * The bridge node is reset through a low-threshold transmission gate rather than an NMOS alone.
 * The pixel's row switch is a 3.3 V PMOS, so ROW is active low. A fully-on 3.3 V NMOS has negative thermal noise in
   the kit's model, which would void the noise estimate.
-* The VBC branch of bias_gen runs at 10 uA behind a MOS capacitor (review case R2-1).

@@ -26,9 +26,8 @@ pixel (bench) --COL (1 pF)--+--[sf_load]           VREFP VREFN (bench)
 
 Every figure below is from the schematic: all blocks as transistors with estimated wire loads, the controller as
 the kit's cell transistors. No block is drawn yet, so no figure comes from an extracted layout, and the model is
-not built. Full run: `signoff run signoff/weir.toml` on 2026-12-23 at commit f349d9e. Reruns:
-`signoff sim signoff/weir.toml BENCH --corner C` on 2026-12-23, after the changes to bias_gen (noise, power,
-wake) and to the CDAC's logic (pd_current).
+not built. Full run: `signoff run signoff/weir.toml` on 2026-12-23 at commit f349d9e, whose
+blocks are the ones in this tree; .ci/run repeats it on every landing.
 
 | row | limit | result | worst corner | run | status |
 |---|---|---|---|---|---|
@@ -37,16 +36,16 @@ wake) and to the CDAC's logic (pd_current).
 | inl, distance from the best-fit line | at most 1.5 LSB | 1.62 LSB | fast | full run | missed, pending |
 | step_capture | at least 95% | 98.2% | slow | full run | met |
 | offset, abs(mean) + 3 sigma of 20 | at most 4 LSB | 3.09 LSB | slow | full run | met |
-| noise at 105 C (an estimate from .noise) | at most 300 uV rms | 340.1 uV | fast | rerun | missed, pending |
-| wakeup | at most 2 us | 1.93 us | fast | rerun | met |
-| pd_current | at most 2 uA | 0.80 uA | fast | rerun | met |
-| power | at most 200 uW | 152.0 uW | tt | rerun | met |
+| noise at 105 C (an estimate from .noise) | at most 300 uV rms | 393.9 uV | fast | full run | missed, pending |
+| wakeup | at most 2 us | 2.93 us | fast | full run | missed, pending |
+| pd_current | at most 2 uA | 2.44 uA | fast | full run | missed, pending |
+| power | at most 200 uW | 137.9 uW | tt | full run | met |
 | c1 | at most 64 fF | 59.8 fF | slow | full run | met |
 | c2 | at most 50 fF | 44.7 fF | slow | full run | met |
 | az_phase_margin | at least 60 deg | 64.2 deg | slow | full run | met |
-| reset_test, unknown outputs | 0 | 0 | tt | `signoff sim signoff/weir.toml reset` | met |
+| reset_test, unknown outputs | 0 | 0 | tt | `signoff sim signoff/weir.toml reset`, 2026-12-23 | met |
 | model_match, logic_bench, flow rows | | not built | | | pending |
-| wakeup_1us (stretch) | at most 1 us | 1.93 us | fast | rerun | printed, missed |
+| wakeup_1us (stretch) | at most 1 us | 2.93 us | fast | full run | printed, missed |
 | model_sndr (stretch) | at least 56 dB | not built | | | printed |
 
 The follower transconductance gm + gmb is an input condition of the column: at least 175 uS at 20 uA (the bench
