@@ -12,6 +12,17 @@ No dc level search in the column
    the sink carries no current. The search now runs on a replica of the follower, sink and bias generator on
    their own supplies (bench/replica.spice), which the transient leaves idle.
 
+Step applied in the wrong frame
+   The first step bench put each 20 mV step one frame early, into the frame meant to convert the plain
+   pedestal, and its check of the settled step (0.01 mV) stopped the run. The frame index of the step now
+   counts from the first PHI2 falling edge after reset.
+
+XT without a dc path in the noise bench
+   With PHI1 open, a 1 TOhm noiseless resistor from PO could not hold XT against gmin and the switch's leakage:
+   XT sat at 0.45 V and PO at 1.8 V, so the preamp was off in the .noise state. XT now reaches PO through a
+   noiseless inductor of 1e6 H, whose gain is flat across the band's lower edge (9.947 at 227 kHz against
+   9.943 at 1 MHz at the fast corner).
+
 Controller netlist with undriven outputs
    The first Yosys run mapped the controller to cells whose pins it did not know, so every output was
    reported undriven. The Liberty file is now read as a library of blackboxes before synthesis.
