@@ -1,7 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while the column was designed: what failed, its cause and its fix.
+Each entry is a failure met while the column was designed: what failed, its cause and its fix. Figures come
+from the schematic, in block benches of the designers' own or in ``signoff sim signoff/weir.toml BENCH --corner C``
+runs on 2026-12-23, unless the entry names the full run (``signoff run signoff/weir.toml`` at commit f349d9e).
 
 Column benches
 --------------

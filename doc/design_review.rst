@@ -95,7 +95,7 @@ that run and taken out again are in the design notes.
        0.85 pF on VBC, fed at 10 uA so that it still wakes in time, took the bias term at 105 C from 160 to
        75 uV, but it was taken out again with another change that broke a conversion at the slow corner (see
        the design notes). The noise row is still open.
-     - noise row at 105 C, with the bias terms printed by the noise bench. First result: 393.9 uV at the fast corner; 340.1 uV with the VBC capacitor in a bench rerun.
+     - noise row at 105 C, with the bias terms printed by the noise bench. First result: 393.9 uV at the fast corner; 340.1 uV with the VBC capacitor in a rerun (``signoff sim signoff/weir.toml noise --corner fast`` at commit 8705363, schematic).
 
 Changes to the plan since the review
 ------------------------------------
