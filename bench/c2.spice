@@ -19,7 +19,7 @@ rlclk lclk_source lclk 100
 vxt xt_source 0 dc 0.745 ac 1
 rxt xt_source xt 100
 
-x1 xt cmp vcm vdda vbc phi1 phi2 lclk vdda 0 comparator_core
+x1 xt cmp vcm vbc phi1 phi2 lclk vdda 0 comparator_core
 ccmp cmp 0 10f
 * estimated wire and flip-flop load
 

@@ -4,6 +4,9 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include pixel.spice
 
+* gear at reltol 1e-4: trapezoidal integration at 1e-3 flipped a flip-flop's slave latch as cmp fell
+.options klu method=gear reltol=1e-4
+
 * supplies and bench references
 vdda vdda_s 0 {vdd}
 rdda vdda_s vdda 0.5

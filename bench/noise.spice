@@ -49,7 +49,7 @@ rlclk lclk_s lclk 1k
 
 xload col vbn vbnc 0 sf_load
 xdac col vrefp vrefn vcm xt d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 sample phi1 vdda 0 cdac
-xcomp xt cmp vcm vbp vbc phi1 phi2 lclk vdda 0 comparator_core
+xcomp xt cmp vcm vbc phi1 phi2 lclk vdda 0 comparator_core
 xbias iref pda vbn vbnc vbp vbc vcm vdda 0 bias_gen
 
 * floating nodes get their dc without adding noise, named inside xcomp as ngspice flattens them

@@ -39,7 +39,7 @@ vsample sample_source 0 {vdd}
 rsample sample_source sample 100
 xdac col vrefp vrefn vcm xt 0 0 0 0 0 0 0 0 0 0 sample phi1 vdda 0 cdac
 
-x1 xt cmp vcm vdda vbc phi1 phi2 lclk vdda 0 comparator_core
+x1 xt cmp vcm vbc phi1 phi2 lclk vdda 0 comparator_core
 * estimated wire and flip-flop load
 ccmp cmp 0 10f
 

@@ -48,8 +48,7 @@ xs5 VX PHI2 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * switch, l 0.15: passes vcm at ss, 1.62 v, -40 c
 .ends comparator_sample
 
-.subckt comparator_core XT CMP VCM VBP VBC PHI1 PHI2 LCLK VDDA VSS
-* vbp connects to nothing. the preamp's resistor load needs no bias, and the pin stays for the port order.
+.subckt comparator_core XT CMP VCM VBC PHI1 PHI2 LCLK VDDA VSS
 xpreamp XT PO VBC VDDA VSS comparator_preamp
 xautozero PO XT VCM PHI1 VDDA VSS comparator_autozero
 

@@ -5,7 +5,7 @@ xload COL VBN VBNC VSS sf_load
 
 xdac COL VREFP VREFN VCM XT D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 SAMPLE PHI1 VDDA VSS cdac
 
-xcomp XT CMP VCM VBP VBC PHI1 PHI2 LCLK VDDA VSS comparator_core
+xcomp XT CMP VCM VBC PHI1 PHI2 LCLK VDDA VSS comparator_core
 
 xbias IREF PDA VBN VBNC VBP VBC VCM VDDA VSS bias_gen
 
