@@ -93,8 +93,8 @@ xcdummy BRIDGE BOTTOMDUMMY sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05
 xresetn BRIDGE PHI1 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * gm/id 8 at vsg 0.9, l 1: lvt, tau 20 ns on the bridge node at slow, l 1 holds leakage at 1.7 v and 105 c to 4 pa
 xresetp BRIDGE PHI1BAR VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* logic, l 0.15: minimum size on PHI1
-xphi1barp PHI1BAR PHI1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* logic, pmos at l 0.25 against leakage at 105 c: minimum size on PHI1
+xphi1barp PHI1BAR PHI1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xphi1barn PHI1BAR PHI1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bottom-plate switches
@@ -113,36 +113,36 @@ xswitchdummy BOTTOMDUMMY COL VREFP VREFN VSS TGN TGP REF REFB VDDA VSS cdac_swit
 * tg and reference enables
 * the tg closes only after REF falls and REF rises only after TGP is high, so the input switch and
 * the reference switches never conduct together on either edge of SAMPLE
-* logic, l 0.15: minimum size on SAMPLE
-xsamplebarp SAMPLEBAR SAMPLE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* logic, pmos at l 0.25 against leakage at 105 c: minimum size on SAMPLE
+xsamplebarp SAMPLEBAR SAMPLE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsamplebarn SAMPLEBAR SAMPLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* logic, l 0.15: tg on = nor(SAMPLEBAR, REF)
-xtgonp1 TGONM SAMPLEBAR VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtgonp2 TGON REF TGONM VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* logic, pmos at l 0.25 against leakage at 105 c: tg on = nor(SAMPLEBAR, REF)
+xtgonp1 TGONM SAMPLEBAR VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtgonp2 TGON REF TGONM VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtgonn1 TGON SAMPLEBAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtgonn2 TGON REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* logic, l 0.15: tg gate drivers for 33 um of switch width
-xtgonbarp TGONBAR TGON VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* logic, pmos at l 0.25 against leakage at 105 c: tg gate drivers for 33 um of switch width
+xtgonbarp TGONBAR TGON VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xtgonbarn TGONBAR TGON VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtgnp TGN TGONBAR VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtgnp TGN TGONBAR VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtgnn TGN TGONBAR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtgpp TGP TGN VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtgpp TGP TGN VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtgpn TGP TGN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtgpbarp TGPBAR TGP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtgpbarp TGPBAR TGP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtgpbarn TGPBAR TGP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* logic, l 0.15: reference enable = nor(SAMPLE, TGPBAR)
-xrefonp1 REFONM SAMPLE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrefonp2 REFON TGPBAR REFONM VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* logic, pmos at l 0.25 against leakage at 105 c: reference enable = nor(SAMPLE, TGPBAR)
+xrefonp1 REFONM SAMPLE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrefonp2 REFON TGPBAR REFONM VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrefonn1 REFON SAMPLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrefonn2 REFON TGPBAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* logic, l 0.15: drive eleven cell gates each
-xrefbp REFB REFON VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* logic, pmos at l 0.25 against leakage at 105 c: drive eleven cell gates each
+xrefbp REFB REFON VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrefbn REFB REFON VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrefp REF REFB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrefp REF REFB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrefn REF REFB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire and bottom-plate loads

@@ -13,16 +13,16 @@ xrefn BOT GN VREFN VSS sky130_fd_pr__nfet_01v8 w={0.42*weight} l=0.15 ad={0.1218
 xrefp BOT GP VREFP VDDA sky130_fd_pr__pfet_01v8 w={0.42*weight} l=0.15 ad={0.1218*weight} as={0.1218*weight} pd={0.84*weight+0.58} ps={0.84*weight+0.58}
 
 * gate for the nmos, gn = nor(d, refb)
-* logic, l 0.15: minimum size, one gate load on d
-xnorp1 NORM D VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnorp2 GN REFB NORM VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* logic, pmos at l 0.25 against leakage at 105 c: minimum size, one gate load on d
+xnorp1 NORM D VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnorp2 GN REFB NORM VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnorn1 GN D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnorn2 GN REFB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * gate for the pmos, gp = nand(d, ref)
-* logic, l 0.15: minimum size
-xnandp1 GP D VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnandp2 GP REF VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* logic, pmos at l 0.25 against leakage at 105 c: minimum size
+xnandp1 GP D VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnandp2 GP REF VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnandn1 GP D NANDM VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnandn2 NANDM REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
