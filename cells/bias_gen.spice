@@ -27,10 +27,12 @@ xsp VBP pdab VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * pulls vbp to vdda
 
 * preamp cascode bias
-xpc VBC VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* gm/id 10, l 1: copy of the vbp diode
-xnc VBC VBC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* gm/id 5, l 6: diode of the preamp cascodes
+xpc VBC VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=1 nf=5 ad=1.74 as=2.32 pd=13.74 ps=18.32
+* gm/id 10, l 1: five copies of the vbp diode, 10 ua so that vbc charges its capacitor within the wake-up
+xnc VBC VBC VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=6 nf=5 ad=0.44 as=0.58 pd=5.74 ps=7.32
+* gm/id 5, l 6: diode of the preamp cascodes, five fingers for 10 ua
+xcc VSS VBC VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* about 0.85 pf: keeps the diode chain's noise off the cascode gate
 xsc VBC PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pulls vbc to vss
 
