@@ -1,6 +1,6 @@
 .subckt comparator_preamp XT PO VBC VDDA VSS
-xm1 n1 XT VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=10 ad=1.16 as=1.39 pd=10.7 ps=12.5
-* gm/id 16, l 0.15: gain about 15 with the load resistor, small cgs on xt
+xm1 n1 XT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=10 ad=1.16 as=1.39 pd=10.7 ps=12.5
+* gm/id 20, l 0.15: lvt for a quarter of the standard device's flicker at 1 mhz, small cgs on xt
 xm2 PO VBC n1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=4 ad=0.58 as=0.70 pd=6.0 ps=7.0
 * gm/id 14, l 0.25: cascode, keeps miller capacitance off xt
 
