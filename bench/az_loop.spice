@@ -1,16 +1,18 @@
-autozero loop phase margin of the comparator preamp on its cdac load
+autozero loop phase margin of the comparator core on its cdac load
 
-* supplies and bias
+* supplies and bench current
 vdda vdda 0 {vdd}
-vcm vcm_source 0 0.9
-rcm vcm_source vcm 1k
-ibc vdda vbc 2u
-xbc vbc vbc 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.15 as=0.15 pd=1.58 ps=1.58
+vibias ibias 0 {vdd}
+iref ibias iref 2u
+vpda pda_source 0 0
+rpda pda_source pda 1k
 
-* phi1 and phi2 held high
+* phi1 and phi2 held high, latch in reset
 vphi phi_source 0 {vdd}
 rphi1 phi_source phi1 100
 rphi2 phi_source phi2 100
+vlclk lclk_source 0 0
+rlclk lclk_source lclk 100
 
 * cdac tracking a driven column
 vcol col_source 0 1.0
@@ -18,43 +20,47 @@ rcol col_source col 100
 vrefp vrefp 0 1.4
 vrefn vrefn 0 0.6
 rsample phi_source sample 100
-xdac col vrefp vrefn vcm xts 0 0 0 0 0 0 0 0 0 0 sample phi1 vdda 0 cdac
+xdac col vrefp vrefn vcm xt 0 0 0 0 0 0 0 0 0 0 sample phi1 vdda 0 cdac
 
-* loop built from the core's own blocks, broken at the preamp gate
-.include ../cells/comparator_core.spice
-* tian's method: vinj in series from the switch side to the gate, iinj into the gate
-xautozero po xts vcm phi1 vdda 0 comparator_autozero
-vinj xt xts dc 0 ac 1
-iinj 0 xt dc 0 ac 0
-xpreamp xt po vbc vdda 0 comparator_preamp
-xsample po vx vcm phi2 0 comparator_sample
+xbias iref pda vbn vbnc vbp vbc vcm vdda 0 bias_gen
+
+* core with its input gate moved to xg by weir.azloop
+* tian's probe: vinj from the gate (plus) to xt, iinj into the gate
+x1 xt cmp vcm vbc phi1 phi2 lclk vdda 0 xg comparator_core_broken
+vinj xg xt dc 0 ac 1
+iinj 0 xg dc 0 ac 0
+
+* estimated wire and flip-flop loads of the column
+cw_xt xt 0 2f
+cw_cmp cmp 0 10f
+cw_vbn vbn 0 15f
+cw_vbnc vbnc 0 15f
+cw_vbp vbp 0 10f
+cw_vbc vbc 0 10f
+cw_vcm vcm 0 20f
+cw_pda pda 0 10f
+cw_sample sample 0 25f
+cw_phi1 phi1 0 25f
+cw_phi2 phi2 0 10f
+cw_lclk lclk 0 10f
 
 .control
 set num_threads=1
-save v(xt) v(xts) i(vinj)
+set wr_vecnames
+set wr_singlescale
+save v(xt) v(xg) i(vinj) v(x1.po) v(vcm) v(vbc)
+
+op
+print v(xt) v(x1.po) v(vcm) v(vbc)
 
 * voltage injection
 ac dec 40 1meg 100g
-let vb1 = v(xt)
-let i1 = -i(vinj)
+wrdata az_voltage.txt v(xt) v(xg) i(vinj)
 
 * current injection
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec 40 1meg 100g
-let v2 = v(xt)
-let i2 = -i(vinj)
-
-let yb = ac1.i1/ac1.vb1
-let ya = ac1.i1 - (i2/v2)*ac1.vb1
-let k = i2/v2 + ya
-let t = -k/(ya + yb)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac t_dc find tdb at=1meg
-meas ac f_unity when tdb=0 fall=1
-meas ac ph_unity find tph at=f_unity
-let pm_deg = 180 + ph_unity
-print t_dc f_unity pm_deg
+wrdata az_current.txt v(xt) v(xg) i(vinj)
 .endc
 .end

@@ -1,34 +1,78 @@
 output series capacitor of the comparator core
+.include ../cells/bias_gen.spice
 
-* supplies and bias
+* supplies and bench current
 vdda vdda 0 {vdd}
-vcm vcm_source 0 0.9
-rcm vcm_source vcm 1k
-ibc vdda vbc 2u
-xbc vbc vbc 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.15 as=0.15 pd=1.58 ps=1.58
+vibias ibias 0 {vdd}
+iref ibias iref 2u
+vpda pda_source 0 0
+rpda pda_source pda 1k
 
-* phi2 closed, phi1 open, latch in reset
-vphi1 phi1_source 0 0
+* phi2 closed, latch in reset, phi1 closed for the operating point and open for the ac runs
+vphi1 phi1_source 0 {vdd}
 rphi1 phi1_source phi1 100
 vphi2 phi2_source 0 {vdd}
 rphi2 phi2_source phi2 100
 vlclk lclk_source 0 0
 rlclk lclk_source lclk 100
 
-* po driven through the preamp from its gate
-vxt xt_source 0 dc 0.745 ac 1
-rxt xt_source xt 100
+* po driven through the preamp from its gate, which the op leaves at the autozero level
+vxt xt_source 0 dc 0.9 ac 1
+rxt xt_source xt 1t
 
-x1 xt cmp vcm vbc phi1 phi2 lclk vdda 0 comparator_core
-ccmp cmp 0 10f
-* estimated wire and flip-flop load
+xbias iref pda vbn vbnc vbp vbc vcm vdda 0 bias_gen
+
+* zero-volt meter on the core's vcm pin and an ac-only test current into vcm
+vmeter vcm vcm_core 0
+itest 0 vcm dc 0 ac 0
+
+x1 xt cmp vcm_core vbc phi1 phi2 lclk vdda 0 comparator_core
+
+* estimated wire and flip-flop loads of the column
+cw_xt xt 0 2f
+cw_cmp cmp 0 10f
+cw_vbn vbn 0 15f
+cw_vbnc vbnc 0 15f
+cw_vbp vbp 0 10f
+cw_vbc vbc 0 10f
+cw_vcm vcm 0 20f
+cw_pda pda 0 10f
+cw_phi1 phi1 0 25f
+cw_phi2 phi2 0 10f
+cw_lclk lclk 0 10f
 
 .control
 set num_threads=1
-save v(x1.po) i(vcm)
+
+op
+let xt_zero = v(xt)
+set xt_zero = $&xt_zero
+print v(xt) v(x1.po) v(vcm) v(vbc)
+
+alter vxt dc=$xt_zero
+alter rxt = 100
+alter vphi1 dc=0
 ac lin 1 1meg 1meg
-let c2_ff = 1e15*abs(imag(i(vcm)/v(x1.po)))/(2*pi*1meg)
-let po_swing = abs(v(x1.po))
-print c2_ff po_swing
+let current_xt = i(vmeter)
+let po_xt = v(x1.po)
+let vcm_xt = v(vcm_core)
+
+* bias_gen's vcm moves by about 2% of po, so a second run with a test current into vcm finds the
+* pin's own admittance, and c2 is taken with vcm held at ac ground
+alter vxt ac=0
+alter itest ac=1
+ac lin 1 1meg 1meg
+let admittance = i(vmeter)/v(vcm_core)
+let po_vcm = v(x1.po)/v(vcm_core)
+let current = ac1.current_xt - admittance*ac1.vcm_xt
+let swing = ac1.po_xt - po_vcm*ac1.vcm_xt
+let c2_ff = -1e15*imag(current/swing)/(2*pi*1meg)
+let po_swing = abs(ac1.po_xt)
+let vcm_share = abs(ac1.vcm_xt/ac1.po_xt)
+print c2_ff po_swing vcm_share
+
+* the point of the ac runs, phi1 open and xt driven at its autozero level
+op
+print v(xt) v(x1.po) v(x1.vx) v(vcm)
 .endc
 .end

@@ -1,17 +1,18 @@
 comparator core offset on its cdac load
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../cells/bias_gen.spice
 
 .param vin=1.0 step=0.25m span=4m tbit=62.5n t1=500n
 .param tstair={t1+2*tbit}
 
-* supplies
+* supplies and bench current
 vdda vdda 0 {vdd}
-vcm vcm_source 0 0.9
-rcm vcm_source vcm 1k
+vibias ibias 0 {vdd}
+iref ibias iref 2u
+vpda pda_source 0 0
+rpda pda_source pda 1k
 
-* cascode bias from the bench current into the interface diode
-ibc vdda vbc 2u
-xbc vbc vbc 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xbias iref pda vbn vbnc vbp vbc vcm vdda 0 bias_gen
 
 * clocks through standard cells
 vphi1 phi1_source 0 pwl(0 {vdd} {t1} {vdd} {t1+200p} 0)
@@ -40,12 +41,24 @@ rsample sample_source sample 100
 xdac col vrefp vrefn vcm xt 0 0 0 0 0 0 0 0 0 0 sample phi1 vdda 0 cdac
 
 x1 xt cmp vcm vbc phi1 phi2 lclk vdda 0 comparator_core
-* estimated wire and flip-flop load
-ccmp cmp 0 10f
+
+* estimated wire and flip-flop loads of the column
+cw_xt xt 0 2f
+cw_cmp cmp 0 10f
+cw_vbn vbn 0 15f
+cw_vbnc vbnc 0 15f
+cw_vbp vbp 0 10f
+cw_vbc vbc 0 10f
+cw_vcm vcm 0 20f
+cw_pda pda 0 10f
+cw_sample sample 0 25f
+cw_phi1 phi1 0 25f
+cw_phi2 phi2 0 10f
+cw_lclk lclk 0 10f
 
 .control
 set num_threads=1
-save v(col) v(xt) v(x1.po) v(cmp) v(lclk)
+save v(col) v(xt) v(x1.po) v(cmp) v(lclk) v(vcm) v(vbc)
 tran 100p 2.7u
 
 * trip point
@@ -54,6 +67,11 @@ meas tran tdecide when v(cmp)=0.9 fall=last
 meas tran vdecided find v(col) at=tdecide
 let offset_lsb = (vdecided - 0.125m - vsampled)/0.78125m
 print offset_lsb
+
+* common mode and cascode bias from bias_gen at the sample and at the decision
+meas tran vcm_sampled find v(vcm) at=531.25n
+meas tran vcm_decided find v(vcm) at=tdecide
+meas tran vbc_sampled find v(vbc) at=531.25n
 
 * latch delay on the decision closest to the trip point, clock edge at the pin to cmp
 meas tran first_edge when v(lclk)=0.9 rise=1
