@@ -274,7 +274,7 @@ def test_gates_on_resistive_pieces_fail():
         azloop.break_gate(pieces, SCHEMATIC)
 
 
-@pytest.mark.parametrize("damage", ["no_cell", "no_ends", "leading_continuation", "instance_parameters", "short_instance"])
+@pytest.mark.parametrize("damage", ["no_cell", "no_ends", "leading_continuation", "instance_parameters", "short_instance", "inner_card"])
 def test_bad_netlists_fail(damage):
     text = {
         "no_cell": SCHEMATIC.replace(".subckt comparator_core ", ".subckt comparator_other "),
@@ -282,6 +282,7 @@ def test_bad_netlists_fail(damage):
         "leading_continuation": "+ w=1\n" + SCHEMATIC,
         "instance_parameters": SCHEMATIC.replace("VSS comparator_preamp", "VSS comparator_preamp gain=2"),
         "short_instance": SCHEMATIC.replace("xpreamp XT PO VBC VDDA VSS comparator_preamp", "xpreamp XT PO VBC VDDA comparator_preamp"),
+        "inner_card": SCHEMATIC.replace(".ends comparator_preamp", ".param gain=2\n.ends comparator_preamp"),
     }[damage]
     with pytest.raises(ValueError):
         azloop.break_gate(text, SCHEMATIC)

@@ -32,6 +32,7 @@ class Subcircuit:
     ports: list
     defaults: list
     elements: list = dataclasses.field(default_factory=list)
+    cards: list = dataclasses.field(default_factory=list)
 
 
 @dataclasses.dataclass
@@ -88,7 +89,9 @@ def subcircuits(text):
                 raise ValueError(".ends without .subckt")
             found.setdefault(current.name, current)
             current = None
-        elif current and not words[0].startswith("."):
+        elif current and words[0].startswith("."):
+            current.cards.append(words[0])
+        elif current:
             current.elements.append(words)
     if current:
         raise ValueError(f"subcircuit {current.name} has no .ends")
@@ -129,6 +132,8 @@ def flatten(circuits, name):
     def expand(circuit, prefix, nets, depth):
         if depth > 20:
             raise ValueError(f"{name}: the hierarchy is deeper than 20 levels")
+        if circuit.cards:
+            raise ValueError(f"{circuit.cards[0]} inside subcircuit {circuit.name} is not handled")
         for words in circuit.elements:
             element = device(words)
             mapped = [nets.get(node) or (node if node in GROUNDS else prefix + node) for node in element.nodes]
