@@ -257,7 +257,7 @@ def test_extra_gate_on_xt_fails():
 
 
 def test_extra_finger_on_xt_fails():
-    extra = FLAT.replace(".ends comparator_core", "X99 xpreamp_n1 XT VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15\n.ends comparator_core")
+    extra = FLAT.replace(".ends comparator_core", "X99 xpreamp_n1 XT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15\n.ends comparator_core")
     with pytest.raises(ValueError, match="width"):
         azloop.break_gate(extra, SCHEMATIC)
 

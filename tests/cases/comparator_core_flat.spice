@@ -1,15 +1,15 @@
 * comparator_core flattened as an extraction writes it, for tests
 .subckt comparator_core XT CMP VCM VBC PHI1 PHI2 LCLK VDDA VSS
-X0 xpreamp_n1 XT VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.116 as=0.139 pd=1.07 ps=1.25
-X1 xpreamp_n1 XT VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.116 as=0.139 pd=1.07 ps=1.25
-X2 xpreamp_n1 XT VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.116 as=0.139 pd=1.07 ps=1.25
-X3 xpreamp_n1 XT VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.116 as=0.139 pd=1.07 ps=1.25
-X4 xpreamp_n1 XT VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.116 as=0.139 pd=1.07 ps=1.25
-X5 xpreamp_n1 XT VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.116 as=0.139 pd=1.07 ps=1.25
-X6 xpreamp_n1 XT VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.116 as=0.139 pd=1.07 ps=1.25
-X7 xpreamp_n1 XT VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.116 as=0.139 pd=1.07 ps=1.25
-X8 xpreamp_n1 XT VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.116 as=0.139 pd=1.07 ps=1.25
-X9 xpreamp_n1 XT VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.116 as=0.139 pd=1.07 ps=1.25
+X0 xpreamp_n1 XT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 ad=0.116 as=0.139 pd=1.07 ps=1.25
+X1 xpreamp_n1 XT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 ad=0.116 as=0.139 pd=1.07 ps=1.25
+X2 xpreamp_n1 XT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 ad=0.116 as=0.139 pd=1.07 ps=1.25
+X3 xpreamp_n1 XT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 ad=0.116 as=0.139 pd=1.07 ps=1.25
+X4 xpreamp_n1 XT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 ad=0.116 as=0.139 pd=1.07 ps=1.25
+X5 xpreamp_n1 XT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 ad=0.116 as=0.139 pd=1.07 ps=1.25
+X6 xpreamp_n1 XT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 ad=0.116 as=0.139 pd=1.07 ps=1.25
+X7 xpreamp_n1 XT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 ad=0.116 as=0.139 pd=1.07 ps=1.25
+X8 xpreamp_n1 XT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 ad=0.116 as=0.139 pd=1.07 ps=1.25
+X9 xpreamp_n1 XT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 ad=0.116 as=0.139 pd=1.07 ps=1.25
 X10 po VBC xpreamp_n1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.145 as=0.175 pd=1.5 ps=1.75
 X11 po VBC xpreamp_n1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.145 as=0.175 pd=1.5 ps=1.75
 X12 po VBC xpreamp_n1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.145 as=0.175 pd=1.5 ps=1.75
