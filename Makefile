@@ -4,7 +4,7 @@ export TMPDIR ?= /tmp
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONTROLLER := build/rtl/controller.spice
 
-.PHONY: all deps gmid controller test check convert signoff clean
+.PHONY: all deps gmid controller test check convert signoff crossings clean
 
 all: deps gmid controller
 
@@ -39,6 +39,20 @@ check: all test
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 	signoff run signoff/weir.toml
+
+CROSSING_BENCHES := cdac c2 az_loop offset noise pd_current levels
+
+# the crossings take the benches of the column without its locked limits, corners and faults
+build/crossings.toml: bench/crossings.toml signoff/weir.toml
+	mkdir -p build
+	{ cat bench/crossings.toml; echo; awk '/^include/ {next} /^\[\[fault\]\]/ {skip = 1; next} /^\[/ {skip = 0} !skip' signoff/weir.toml; } > $@
+
+crossings: all build/crossings.toml
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+		signoff sim build/crossings.toml $$bench > build/crossings/$$bench.log 2>&1; \
+		tail -n 3 build/crossings/$$bench.log; \
+	done
 
 clean:
 	rm -rf build

@@ -66,6 +66,39 @@ pytest (installed by `make deps`), and `signoff`, the sign-off command of this m
 one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed
 in signoff/pending, which `make check` prints first.
 
+## Pins
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| COL | in | analog | column line from the pixel follower, sunk by sf_load and sampled by the CDAC |
+| VREFP | in | reference | upper reference, 1.4 V from the bench |
+| VREFN | in | reference | lower reference, 0.6 V from the bench |
+| IREF | in | analog | reference current of 2 uA into the bias diode |
+| PD | in | VDDD | power-down, active high, asserted at once and released through two flip-flops |
+| CLK | in | VDDD | 16 MHz clock |
+| RSTN | in | VDDD | reset, active low, holds the column in power-down |
+| DOUT9..DOUT0 | out | VDDD | code of the last conversion, held until the next load |
+| DRDY | out | VDDD | high for one clock from the edge that loads DOUT |
+| VDDA | supply | analog | 1.8 V (1.62 to 1.98 V) |
+| VDDD | supply | digital | 1.8 V, the controller and its outputs |
+| VSS | ground | | one ground for the column, because grounds that tap the substrate are one net |
+
+## Frame
+
+A conversion takes 16 clocks (c0 to c15) of 62.5 ns. A clock's row gives the state from its rising edge.
+
+| clock | SAMPLE | PHI1 | PHI2 | LCLK | bit on trial |
+|---|---|---|---|---|---|
+| c0 to c3 | high | high | high | low | none, bottom plates on COL |
+| c4 | high | falls on the rising edge | falls on the falling edge (the sample) | low | none |
+| c5 | low | low | low | high in the second half | D9 |
+| c6 to c14 | low | low | low | high in the second half | D8 to D0, one a clock |
+| c15 | rises | rises | rises half a clock later | low | none, DOUT loaded and DRDY high |
+
+Each bit is set on the rising edge of its clock, the latch evaluates on the rising edge of LCLK, and CMP is
+taken on the next rising edge of CLK. After PD falls the controller waits two clocks in its synchroniser and
+8 more before the first frame.
+
 ## Blocks
 
 | cell | file | ports |
