@@ -2,8 +2,9 @@ Design notes
 ============
 
 Each entry is a failure met while the column was designed: what failed, its cause and its fix. Figures come
-from the schematic, in block benches of the designers' own or in ``signoff sim signoff/weir.toml BENCH --corner C``
-runs on 2026-12-23, unless the entry names the full run (``signoff run signoff/weir.toml`` at commit f349d9e).
+from the schematic, in ``signoff sim signoff/weir.toml BENCH --corner C`` runs, unless the entry names another
+run. Runs of 2026-12-23 are of the first landing (the full run ``signoff run signoff/weir.toml`` at commit
+f349d9e); runs of 2026-12-24 are named by the commit whose circuits they simulated.
 
 Column benches
 --------------
@@ -28,6 +29,16 @@ XT without a dc path in the noise bench
 Controller netlist with undriven outputs
    The first Yosys run mapped the controller to cells whose pins it did not know, so every output was
    reported undriven. The Liberty file is now read as a library of blackboxes before synthesis.
+
+Wrong codes from the default integration
+   With ngspice's trapezoidal integration at reltol 1e-3, whole-column runs gave single wrong codes: at the
+   fast corner level 3 of levels converted 444 for 442.5, and at the crossing ss, 1.62 V, -40 C with res and
+   cap low, 1.1629 V converted 607 for 720 when the slave latch of the D7 flip-flop flipped as CMP fell with
+   CLK steady. Every column transient now runs in gear at reltol 1e-4 with KLU (bench/harness.spice).
+   On the circuit of the first landing's failed rerun (CDAC logic PMOS at 0.25 um, VBC at 10 uA), levels at
+   the slow corner converted 1.27143 V to 892 for 859 with the old setting, the D5 trial kept as in that
+   rerun, and GEAR_RESULT with the new one (runs of 2026-12-24 on commit 809c375, standard-threshold preamp
+   input). TIGHT_RESULT
 
 Whole-column run time
    A controller-only transient of 3 us at a 0.1 ns step took 12 minutes. Of a 0.5 us run, 77 s went to
@@ -63,7 +74,9 @@ Decoupling the preamp cascode gate
    five fingers) behind the same capacitor. VBC was then within 0.04 mV of its final value 800 ns after release
    at tt and slow, the bias term at 105 C fell to 75 uV (total 340 uV), and the wake-up at the fast corner fell
    from 2.93 to 1.93 us. It was taken out again with the CDAC change below, because the two together broke a
-   conversion at the slow corner.
+   conversion at the slow corner. That break came from the integration (see the first entry), and the 10 uA
+   branch is back in. With it the noise at the fast corner and 105 C fell from 393.9 to 340.1 uV (commit
+   575464d against 809c375).
 
 CDAC
 ----
@@ -86,8 +99,9 @@ Power-down leakage of the CDAC logic
    supply for each block put 1.64 uA in the CDAC: its local gates had PMOS of L = 0.15 um, which leak about
    8 nA/um at ff and 105 C. With the logic PMOS 0.25 um long the CDAC drew 1 nA (column total 0.80 uA), but
    in the next whole-column run, with the VBC change above, the level at 1.27 V converted 33 LSB high at the
-   slow corner: the trial of D5, the first bit of the LSB array, was kept when it should have been dropped.
-   Both changes were taken out before the cause was separated, so the power-down row stays open.
+   slow corner, and both changes were taken out. The break came from the integration, not from either change
+   (see the first entry). The logic PMOS are 0.25 um long again, and the column draws 0.80 uA from VDDA in
+   power-down at the fast corner (commit 575464d).
 
 Comparator core
 ---------------
@@ -104,6 +118,16 @@ PHI1 pedestal
    A half-size dummy on XT left -7.9 mV of pedestal, a full-size one +14 mV, and a wider PO-side switch -18 mV at
    the fast corner. The XT side of the T-switch now opens first, one gate ahead of the PO side, with a half-size
    dummy, which leaves -0.7 to -1.8 mV.
+
+Flicker noise of the preamp input
+   With VBC decoupled the noise at the fast corner and 105 C was still 340 uV, and 188 of it (sampled
+   state) and 222 (decision) came from the preamp's input device, a standard-threshold NMOS of 8 um by
+   0.15 um whose flicker noise was as large as its thermal noise. At 25 uA, ff and 105 C the kit's
+   low-threshold NMOS of the same size shows 9.7 nV/rtHz at 1 MHz, which is its thermal floor, against
+   37 nV/rtHz for the standard device. The input device is now low-threshold at the same size. Its lower
+   threshold moves the autozero level of XT and PO down by about 0.1 V and raises the gain. The noise
+   estimate at 105 C fell to 212 to 247 uV over the three corners (commit fe747c4), and the autozero phase
+   margin at the slow corner rose from 69.7 to 77.9 degrees.
 
 Latch hysteresis
    The SR latch's Miller charge on the StrongARM outputs slowed the side that had to flip, about 10 mV of
