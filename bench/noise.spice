@@ -59,6 +59,10 @@ lxt xcomp.po xt 1meg
 rvx xcomp.vx vcm 1g noisy=0
 rvr xcomp.vr vcm 1g noisy=0
 
+* current probes of the capacitance on vx and vr
+ivx 0 xcomp.vx dc 0 ac 0
+ivr 0 xcomp.vr dc 0 ac 0
+
 * estimated wire loads of the column
 cw_xt xt 0 2f
 cw_cmp cmp 0 10f
@@ -86,8 +90,6 @@ let c_unit = @c.xdac.xc9_0.c1[capacitance]
 let c_bridge = @c.xdac.xcbridge.c1[capacitance]
 let c1 = 15*c_unit + c_bridge*64*c_unit/(c_bridge + 64*c_unit)
 set c1 = $&c1
-set c2 = $&@c.xcomp.xsample.xc2.c1[capacitance]
-set c2_dummy = $&@c.xcomp.xreference.xc2.c1[capacitance]
 set col = $&v(col)
 
 ac dec 20 227k 20g
@@ -125,18 +127,43 @@ setplot noise2
 write noise_decision.raw all
 destroy all
 
+* impedance of vx and vr to 1 a at the band's lower edge, for the capacitance as c2's switches open
+* there c2 is 18 megohm against some 50 kohm at po or por, so the far plate counts as held
+alter vrefp ac=0
+alter vrefn ac=0
+alter ivx ac=1
+ac lin 1 227k 227k
+let probe_hz = real(frequency[0])
+let z_vx_real = real(v(xcomp.vx))
+let z_vx_imag = imag(v(xcomp.vx))
+set probe_hz = $&probe_hz
+set z_vx_real = $&z_vx_real
+set z_vx_imag = $&z_vx_imag
+destroy all
+alter ivx ac=0
+alter ivr ac=1
+ac lin 1 227k 227k
+let z_vr_real = real(v(xcomp.vr))
+let z_vr_imag = imag(v(xcomp.vr))
+set z_vr_real = $&z_vr_real
+set z_vr_imag = $&z_vr_imag
+destroy all
+
 * latch integration from lclk rising with both inputs at vcm
 * the integration ends when x1 has fallen by a pmos threshold and the cross-coupled pair takes over
 * 1e6 h on xt stopped the fast corner's first time step, and 1 h is still open over 3 ns
-save v(lclk) v(xcomp.x1) @m.xcomp.xl2.msky130_fd_pr__nfet_01v8[gm] @m.xcomp.xl2.msky130_fd_pr__nfet_01v8[id]
+* the latch input on vx, all its fingers, is found by weir.noise in the netlist
+save v(lclk) v(xcomp.x1) LATCH_PROBES
 alter lxt 1
 tran 2p 3n
 let half = $supply/2
 let trip = $supply - 0.45
 meas tran t_clock when v(lclk)=half rise=1
 meas tran t_trip when v(xcomp.x1)=trip fall=1
-meas tran gm_latch avg @m.xcomp.xl2.msky130_fd_pr__nfet_01v8[gm] from=t_clock to=t_trip
-meas tran id_latch avg @m.xcomp.xl2.msky130_fd_pr__nfet_01v8[id] from=t_clock to=t_trip
+let gm_input = LATCH_GM
+let id_input = LATCH_ID
+meas tran gm_latch avg gm_input from=t_clock to=t_trip
+meas tran id_latch avg id_input from=t_clock to=t_trip
 let t_integrate = t_trip - t_clock
 set gm_latch = $&gm_latch
 set id_latch = $&id_latch
@@ -144,8 +171,11 @@ set t_integrate = $&t_integrate
 
 echo "col_v = $col" > noise_op.txt
 echo "c1_f = $c1" >> noise_op.txt
-echo "c2_f = $c2" >> noise_op.txt
-echo "c2_dummy_f = $c2_dummy" >> noise_op.txt
+echo "probe_hz = $probe_hz" >> noise_op.txt
+echo "z_vx_real_ohm = $z_vx_real" >> noise_op.txt
+echo "z_vx_imag_ohm = $z_vx_imag" >> noise_op.txt
+echo "z_vr_real_ohm = $z_vr_real" >> noise_op.txt
+echo "z_vr_imag_ohm = $z_vr_imag" >> noise_op.txt
 echo "gain_sampled = $gain_sampled" >> noise_op.txt
 echo "f_preamp_hz = $f_preamp" >> noise_op.txt
 echo "gain_decision = $gain_decision" >> noise_op.txt
