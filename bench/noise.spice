@@ -133,7 +133,7 @@ alter vrefp ac=0
 alter vrefn ac=0
 alter ivx ac=1
 ac lin 1 227k 227k
-let probe_hz = real(frequency[0])
+let probe_hz = real(frequency)
 let z_vx_real = real(v(xcomp.vx))
 let z_vx_imag = imag(v(xcomp.vx))
 set probe_hz = $&probe_hz

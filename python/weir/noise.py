@@ -95,7 +95,7 @@ def device_totals(vectors):
 
 
 def read_netlist(path, depth=0):
-    """The netlist's text with its .include lines expanded; signoff includes a cell given by its netlist key."""
+    """The netlist's text with its .include lines expanded, as signoff includes a cell given by a netlist key."""
     if depth > 10:
         raise ValueError(f"{path}: includes nested deeper than 10")
     path = Path(path)
@@ -113,7 +113,10 @@ def read_netlist(path, depth=0):
 
 
 def core_devices(netlist, cell=CORE):
-    """Each device of the cell by its instance path (xpreamp.xm1, or x40 when flat), nets named as an extraction names them."""
+    """Each device of the cell by its instance path (xpreamp.xm1, or x40 when flat).
+
+    Inner nets are named as an extraction names them (xpreamp_n1).
+    """
     circuits = azloop.subcircuits(netlist)
     top = circuits.get(cell)
     if top is None:
