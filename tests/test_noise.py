@@ -338,3 +338,13 @@ def test_run_on_a_missing_netlist_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
     monkeypatch.setenv("SIGNOFF_TEMP", "105")
     assert noise.main([str(ROOT / "bench" / "noise.spice")]) == 1
+
+
+def test_report_prints_both_node_capacitances(capsys):
+    figures = noise.read_figures(CASES / "noise_figures.txt")
+    noise.report(figures, {"preamp": 1e-3}, {"preamp": 8e-4}, 105)
+    lines = capsys.readouterr().out.splitlines()
+    assert "c_vx_ff = 40.00" in lines
+    assert "c_vr_ff = 25.00" in lines
+    assert "ktc2_uv = 36.13" in lines
+    assert "ktc2_dummy_uv = 45.70" in lines

@@ -429,13 +429,13 @@ def main(arguments):
         figures = read_figures(folder / "noise_op.txt")
         sampled = blocks(read_raw(folder / "noise_sampled.raw"), core)
         decision = blocks(read_raw(folder / "noise_decision.raw"), core)
+        counts = {block: sum(1 for value in core.values() if value == block) for block in CORE_BLOCKS}
+        print("core devices by block: " + ", ".join(f"{block} {count}" for block, count in counts.items()))
+        print(f"latch input on vx: {', '.join(inputs)}")
+        report(figures, sampled, decision, temp_c)
     except (OSError, ValueError, RuntimeError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
-    counts = {block: sum(1 for value in core.values() if value == block) for block in CORE_BLOCKS}
-    print("core devices by block: " + ", ".join(f"{block} {count}" for block, count in counts.items()))
-    print(f"latch input on vx: {', '.join(inputs)}")
-    report(figures, sampled, decision, temp_c)
     return 0
 
 
