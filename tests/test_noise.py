@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from weir import noise
+from weir import azloop, noise
 
 CASES = Path(__file__).resolve().parent / "cases"
 ROOT = CASES.parents[1]
@@ -207,14 +207,14 @@ def test_includes_are_followed(tmp_path):
     (tmp_path / "cells").mkdir()
     (tmp_path / "cells" / "core.spice").write_text(SMALL.read_text())
     (tmp_path / "top.spice").write_text('* cells\n.include "cells/core.spice"\n')
-    devices = noise.core_devices(noise.read_netlist(tmp_path / "top.spice"))
+    devices = noise.core_devices(azloop.read_netlist(tmp_path / "top.spice"))
     assert len(devices) == 18
 
 
 def test_missing_include_fails(tmp_path):
     (tmp_path / "top.spice").write_text(".include absent.spice\n")
     with pytest.raises(FileNotFoundError):
-        noise.read_netlist(tmp_path / "top.spice")
+        azloop.read_netlist(tmp_path / "top.spice")
 
 
 def impedance(farads, ohms, hertz):

@@ -291,9 +291,27 @@ def phase_margin(frequency, gains):
     raise ValueError("the loop gain never falls to 1 in the swept band")
 
 
+def read_netlist(path, depth=0):
+    """The netlist's text with its .include lines expanded, as signoff includes a cell given by a netlist key."""
+    if depth > 10:
+        raise ValueError(f"{path}: includes nested deeper than 10")
+    path = Path(path)
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() in (".include", ".inc"):
+            if len(words) != 2:
+                raise ValueError(f"{path}: garbled include {line!r}")
+            target = Path(words[1].strip("'\""))
+            lines.append(read_netlist(target if target.is_absolute() else path.parent / target, depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def simulate(template, folder, header, netlist):
     reference = SCHEMATIC.read_text()
-    broken, gates = break_gate(Path(netlist).read_text(), reference)
+    broken, gates = break_gate(read_netlist(netlist), reference)
     (folder / "comparator_core_broken.spice").write_text(broken)
     title, *body = Path(template).read_text().splitlines()
     deck = [title, f'.include "{header}"', f'.include "{netlist}"', ".include comparator_core_broken.spice", *body]

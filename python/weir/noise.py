@@ -94,24 +94,6 @@ def device_totals(vectors):
     return devices, totals["onoise_total"]
 
 
-def read_netlist(path, depth=0):
-    """The netlist's text with its .include lines expanded, as signoff includes a cell given by a netlist key."""
-    if depth > 10:
-        raise ValueError(f"{path}: includes nested deeper than 10")
-    path = Path(path)
-    lines = []
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower() in (".include", ".inc"):
-            if len(words) != 2:
-                raise ValueError(f"{path}: garbled include {line!r}")
-            target = Path(words[1].strip("'\""))
-            lines.append(read_netlist(target if target.is_absolute() else path.parent / target, depth + 1))
-        else:
-            lines.append(line)
-    return "\n".join(lines)
-
-
 def core_devices(netlist, cell=CORE):
     """Each device of the cell by its instance path (xpreamp.xm1, or x40 when flat).
 
@@ -421,7 +403,7 @@ def main(arguments):
     folder, header, netlist = (Path(os.environ[name]) for name in names)
     try:
         temp_c = temperature()
-        devices = core_devices(read_netlist(netlist))
+        devices = core_devices(azloop.read_netlist(netlist))
         core = core_blocks(devices)
         inputs = latch_inputs(devices)
         write_deck(arguments[0], folder, header, netlist, inputs)
