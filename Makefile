@@ -3,6 +3,7 @@ export TMPDIR ?= /tmp
 
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONTROLLER := build/rtl/controller.spice
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps gmid controller test check convert signoff crossings clean
 
@@ -33,12 +34,12 @@ convert: all
 	signoff sim signoff/weir.toml levels --corner tt
 
 signoff: all
-	signoff run signoff/weir.toml
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: all test
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
-	signoff run signoff/weir.toml
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 CROSSING_BENCHES := cdac c2 az_loop offset noise pd_current levels
 

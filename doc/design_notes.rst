@@ -37,7 +37,7 @@ Wrong codes from the default integration
    CLK steady. Every column transient now runs in gear at reltol 1e-4 with KLU (bench/harness.spice).
    On the circuit of the first landing's failed rerun (CDAC logic PMOS at 0.25 um, VBC at 10 uA), levels at
    the slow corner converted 1.27143 V to 892 for 859 with the old setting, the D5 trial kept as in that
-   rerun, and GEAR_RESULT with the new one (runs of 2026-12-24 on commit 809c375, standard-threshold preamp
+   rerun, and 859 with the new one, every level within 0.1 LSB (runs of 2026-12-24 on commit 809c375, standard-threshold preamp
    input). TIGHT_RESULT
 
 Whole-column run time
