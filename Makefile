@@ -4,7 +4,7 @@ export TMPDIR ?= /tmp
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONTROLLER := build/rtl/controller.spice
 
-.PHONY: all deps gmid controller test check convert signoff clean
+.PHONY: all deps gmid controller test check convert signoff clean layout
 
 all: deps gmid controller
 
@@ -42,3 +42,10 @@ check: all test
 
 clean:
 	rm -rf build
+
+layout: build/gds/comparator_core.gds
+
+build/gds/comparator_core.gds: layout/comparator_core.py layout/picture.py
+	mkdir -p build/gds
+	python3 layout/comparator_core.py $@
+	$(PYTHON_EXE) layout/picture.py $@ doc/comparator_core.png
