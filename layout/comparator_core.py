@@ -80,15 +80,21 @@ NETS = {
 # rows of devices, left to right; "pair" is the latch input pair xl2 and xl3
 PARTS = [
     ("pfet", ["xi1", "xi3", "xi5"]),
-    ("nfet", ["xi2", "xi4", "xi6", "xs3", "xs1", "xs2", "xs4", "xm1", "xm2", "xdr2", "xdr1",
-              "xs5", "xs5r", "pair", "xl4", "xl5", "xl1"]),
+    ("nfet", ["xi2", "xi4", "xi6", "xs3", "xs1", "xs2", "xs4", "xm1", "xm2", "xdr1", "xs5", "xs5r", "xdr2",
+              "pair", "xl4", "xl5", "xl1"]),
     ("pfet", ["xr3", "xl6", "xr1", "xr2", "xl7", "xr4", "xb1", "xb3", "xq1", "xq2", "xq5", "xq6", "xo1"]),
     ("nfet", ["xb2", "xb4", "xq3", "xq4", "xq7", "xq8", "xo2"]),
 ]
 
+# drawn left to right mirrored, so that the switches and dummies on vx and vr face each other
+MIRRORED = {"xs5", "xdr2"}
+
 # channel tracks, bottom up; the nets of the capacitors and resistors go on top
 TRACKS = ["n1", "AZM", "PHI1", "PHI1B", "PHI1D", "PHI1E", "XT", "VBC", "tail", "p1", "p2", "LCLK", "x1", "x2",
-          "s", "r", "q1", "q5", "q", "qb", "CMP", "PHI2", "VCM", "VX", "VR", "POR", "PO", "VSS", "VDDA"]
+          "s", "r", "q1", "q5", "q", "qb", "CMP", "PHI2", "VCM", "VX", "VR", "VSS", "POR", "PO", "VDDA"]
+
+# track pairs drawn to one length
+MATCHED = [("VX", "VR"), ("PO", "POR")]
 
 PORTS = ["XT", "CMP", "VCM", "VBC", "PHI1", "PHI2", "LCLK", "VDDA", "VSS"]
 PROBED = ["PO", "VX", "VR", "POR", "x1", "x2"]
@@ -239,7 +245,7 @@ def pair(x0):
             square(MET1, x, finger + 0.76, 0.32)
             pins.append((net, x, finger + 0.76))
     box(MET1, xc[1] - 0.16, SBUS[0], xc[3] + 0.16, SBUS[1])
-    pins.append(("tail", xc[1], sum(SBUS) / 2))
+    pins += [("tail", xc[1], sum(SBUS) / 2), ("tail", xc[3], sum(SBUS) / 2)]
     return xc[-1] + 0.25, finger + 0.92, pins
 
 
@@ -311,7 +317,13 @@ def draw():
         pins.append((rail, start + 0.4, sum(RAIL) / 2))
         x += 1.0
         for name in names:
+            first = len(cell.polygons)
             right, height, found = pair(x) if name == "pair" else mos(name, x, rail)
+            if name in MIRRORED:
+                middle = (x + right) / 2
+                for polygon in cell.polygons[first:]:
+                    polygon.mirror((middle, 0), (middle, 1))
+                found = [(net, 2 * middle - px, py) for net, px, py in found]
             pins += found
             heights.append(height)
             x = right + GAP
@@ -350,13 +362,20 @@ def draw():
         stub(net, px, py, track_y[net])
 
     # tracks and labels
-    for net, ty in track_y.items():
+    extent = {}
+    for net in track_y:
         xs = [sx for n, sx, _, _ in stubs if n == net]
         if not xs:
             sys.exit(f"net {net} has a track but no pin")
-        box(MET1, min(xs) - 0.16, ty - 0.16, max(xs) + 0.16, ty + 0.16)
+        extent[net] = (min(xs), max(xs))
+    for pair_of in MATCHED:
+        both = (min(extent[net][0] for net in pair_of), max(extent[net][1] for net in pair_of))
+        extent.update({net: both for net in pair_of})
+    for net, ty in track_y.items():
+        low, high = extent[net]
+        box(MET1, low - 0.16, ty - 0.16, high + 0.16, ty + 0.16)
         if net in PORTS or net in PROBED:
-            cell.add(gdstk.Label(net, (snap(min(xs)), snap(ty)), layer=68, texttype=5))
+            cell.add(gdstk.Label(net, (snap(low), snap(ty)), layer=68, texttype=5))
     missing = set(n for n, *_ in stubs) - set(track_y)
     if missing:
         sys.exit(f"no track for {sorted(missing)}")
