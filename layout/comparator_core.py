@@ -344,10 +344,11 @@ def draw():
 
     # resistors and capacitors above the channel
     y = channel_top + 1.2
-    res_end, found = resistor("xrl", 12.0, y, 0.5)
+    load_end, found = resistor("xrl", 12.0, y, 0.5)
     pins += found
-    res_end, found = resistor("xrr", 12.0, y + 2.0, 1.5)
+    copy_end, found = resistor("xrr", 12.0, y + 2.0, 1.5)
     pins += found
+    res_end = max(load_end, copy_end)
     box(RPM, 12.0 - 0.2, y - 0.635, res_end + 0.2, y + 2.635)
 
     y = channel_top + 3.6
