@@ -77,21 +77,46 @@ NETS = {
     "xrl": ("PO", "VDDA"), "xrr": ("POR", "VDDA"),
 }
 
-# rows of devices, left to right; "pair" is the latch input pair xl2 and xl3
+# rows of devices, left to right; "pair" is the latch input pair xl2 and xl3, and the latch is
+# mirrored about its centre
 PARTS = [
     ("pfet", ["xi1", "xi3", "xi5"]),
-    ("nfet", ["xi2", "xi4", "xi6", "xs3", "xs1", "xs2", "xs4", "xm1", "xm2", "xdr1", "xs5", "xs5r", "xdr2",
-              "pair", "xl4", "xl5", "xl1"]),
-    ("pfet", ["xr3", "xl6", "xr1", "xr2", "xl7", "xr4", "xb1", "xb3", "xq1", "xq2", "xq5", "xq6", "xo1"]),
-    ("nfet", ["xb2", "xb4", "xq3", "xq4", "xq7", "xq8", "xo2"]),
+    ("nfet", ["xi2", "xi4", "xi6", "xs3", "xs1", "xs2", "xs4", "xm1", "xm2", "xdr1", "xs5", "xs5r", "xdr2"]),
+    ("pfet", ["xb1", "xr3", "xr1", "xl6"]),
+    ("nfet", ["xl1", "xb2", "xl4", "pair", "xl5", "xb4", "xl1"]),
+    ("pfet", ["xl7", "xr2", "xr4", "xb3"]),
+    ("pfet", ["xq1", "xq2", "xq5", "xq6", "xo1"]),
+    ("nfet", ["xq3", "xq4", "xq7", "xq8", "xo2"]),
 ]
 
-# drawn left to right mirrored, so that the switches and dummies on vx and vr face each other
-MIRRORED = {"xs5", "xdr2"}
+# drawn mirrored, so that the two sides of the latch and of its inputs face each other
+MIRRORED = {"xs5", "xdr2", "xl4", "xb4", "xl7", "xr2", "xr4", "xb3"}
 
-# channel tracks, bottom up; the nets of the capacitors and resistors go on top
-TRACKS = ["n1", "AZM", "PHI1", "PHI1B", "PHI1D", "PHI1E", "XT", "VBC", "tail", "p1", "p2", "LCLK", "x1", "x2",
-          "s", "r", "q1", "q5", "q", "qb", "CMP", "PHI2", "VCM", "VX", "VR", "VSS", "POR", "PO", "VDDA"]
+# drawn as two halves, one at each end of the latch
+SPLIT = {"xl1": 2}
+
+# channel tracks, bottom up; nets on one row lie apart along it. each latch node has its own side's
+# p node on one side and lclk on the other, and the nets of the capacitors and resistors go on top.
+ROWS = [
+    ["XT", "q"],
+    ["n1", "p1", "qb"],
+    ["AZM", "x1", "q1"],
+    ["PHI1E", "LCLK", "q5"],
+    ["PHI1D", "x2", "CMP"],
+    ["PHI1B", "p2"],
+    ["PHI1"],
+    ["VBC", "tail"],
+    ["VCM"],
+    ["PHI2", "s"],
+    ["r"],
+    [],
+    ["VX"],
+    ["VR"],
+    ["POR"],
+    ["PO"],
+    ["VSS"],
+    ["VDDA"],
+]
 
 # track pairs drawn to one length
 MATCHED = [("VX", "VR"), ("PO", "POR")]
@@ -104,7 +129,8 @@ LI, MCON, MET1, VIA1, MET2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)
 VIA2, MET3, VIA3, MET4, CAPM = (69, 44), (70, 20), (70, 44), (71, 20), (89, 44)
 NSDM, PSDM, NPC, LVTN, RPM, POLYRES = (93, 44), (94, 20), (95, 20), (125, 44), (86, 20), (66, 13)
 
-SD = 0.5
+SD = 0.32
+SD_PAIR = 0.5
 RAIL = (-1.33, -0.92)
 SBUS = (-0.68, -0.36)
 GAP = 0.8
@@ -173,17 +199,18 @@ def stub(net, x, y_pin, y_track, pin_via=True):
         via1(x, y_pin)
     via1(x, y_track)
     box(MET2, x - 0.1, y_pin, x + 0.1, y_track)
-    stubs.append((net, x, min(y_pin, y_track), max(y_pin, y_track)))
+    pad = 0.16 if pin_via else 0.185
+    stubs.append((net, x, y_pin, y_track, pad))
 
 
 def mos(name, x0, rail):
     """one transistor: gates joined by a poly bar to a contact on the left, sources to a bus below, drains above"""
     kind, w, l, nf = SIZES[name]
     drain, gate, source = NETS[name]
-    finger = w / nf
+    finger = w / nf / SPLIT.get(name, 1)
     pitch = l + SD
     xc = [x0 + 1.05 + index * pitch for index in range(nf + 1)]
-    box(DIFF, xc[0] - 0.25, 0, xc[-1] + 0.25, finger)
+    box(DIFF, xc[0] - SD / 2, 0, xc[-1] + SD / 2, finger)
 
     # gates and their bar
     gx, gy = xc[0] - 0.85, finger + 0.365
@@ -195,19 +222,21 @@ def mos(name, x0, rail):
     if kind == "lvt":
         box(LVTN, xc[0] + SD / 2 - 0.18, -0.18, xc[-1] - SD / 2 + 0.18, finger + 0.18)
 
-    # source and drain columns
+    # source and drain columns; a device shorted on itself keeps every column below its gate bar
+    shorted = drain == source
     top_bus = (finger + 0.6, finger + 0.92)
     for index, x in enumerate(xc):
         low, high = contact_column(x, 0, finger)
-        if index % 2 == 0:
+        if index % 2 == 0 or shorted:
             box(MET1, x - 0.13, SBUS[0], x + 0.13, high)
         else:
             box(MET1, x - 0.13, low, x + 0.13, top_bus[1])
-    sources, drains = xc[0::2], xc[1::2]
+    sources, drains = (xc, []) if shorted else (xc[0::2], xc[1::2])
     box(MET1, sources[0] - 0.16, SBUS[0], sources[-1] + 0.16, SBUS[1])
-    box(MET1, drains[0] - 0.16, top_bus[0], drains[-1] + 0.16, top_bus[1])
-
-    pins = [(drain, drains[-1], sum(top_bus) / 2)]
+    pins = []
+    if drains:
+        box(MET1, drains[0] - 0.16, top_bus[0], drains[-1] + 0.16, top_bus[1])
+        pins.append((drain, drains[-1], sum(top_bus) / 2))
     if source == rail:
         box(MET1, sources[0] - 0.16, RAIL[1] - 0.03, sources[-1] + 0.16, SBUS[1])
     else:
@@ -216,14 +245,14 @@ def mos(name, x0, rail):
         box(MET1, gx - 0.16, RAIL[1] - 0.03, gx + 0.16, gy)
     else:
         pins.append((gate, gx, gy))
-    return xc[-1] + 0.25, finger + 0.92, pins
+    return xc[-1] + SD / 2, finger + 0.92, pins
 
 
 def pair(x0):
     """xl2 and xl3 in common centroid: xl2 on the outer fingers, xl3 on the inner two, sources shared"""
     _, w, l, nf = SIZES["xl2"]
     finger = w / nf
-    pitch = l + SD
+    pitch = l + SD_PAIR
     xc = [x0 + 0.3 + index * pitch for index in range(5)]
     columns = ["p1", "tail", "p2", "tail", "p1"]
     gates = [NETS["xl2"][1], NETS["xl3"][1], NETS["xl3"][1], NETS["xl2"][1]]
@@ -231,7 +260,7 @@ def pair(x0):
     pins = []
     gy = finger + 0.365
     for index, net in enumerate(gates):
-        left = xc[index] + SD / 2
+        left = xc[index] + SD_PAIR / 2
         box(POLY, left, -0.13, left + l, finger + 0.2)
         gate_contact(left + l / 2, gy, width=l)
         box(POLY, left, finger + 0.2, left + l, gy + 0.165)
@@ -309,6 +338,7 @@ def resistor(name, x0, y, pin_offset):
 
 def draw():
     pins = []
+    drains = {}
     x = 0.0
     heights = []
     for kind, names in PARTS:
@@ -316,14 +346,15 @@ def draw():
         rail = "VSS" if kind == "nfet" else "VDDA"
         pins.append((rail, start + 0.4, sum(RAIL) / 2))
         x += 1.0
-        for name in names:
+        for position, name in enumerate(names):
             first = len(cell.polygons)
             right, height, found = pair(x) if name == "pair" else mos(name, x, rail)
-            if name in MIRRORED:
+            if name in MIRRORED or name in names[:position]:
                 middle = (x + right) / 2
                 for polygon in cell.polygons[first:]:
                     polygon.mirror((middle, 0), (middle, 1))
                 found = [(net, 2 * middle - px, py) for net, px, py in found]
+            drains.setdefault(name, found[0][1])
             pins += found
             heights.append(height)
             x = right + GAP
@@ -339,25 +370,27 @@ def draw():
 
     # channel
     base = max(heights) + 0.7
-    track_y = {net: base + 0.16 + index * TRACK_PITCH for index, net in enumerate(TRACKS)}
-    channel_top = base + len(TRACKS) * TRACK_PITCH
+    track_y = {net: base + 0.16 + index * TRACK_PITCH for index, row in enumerate(ROWS) for net in row}
+    channel_top = base + len(ROWS) * TRACK_PITCH
 
-    # resistors and capacitors above the channel
-    y = channel_top + 1.2
-    load_end, found = resistor("xrl", 12.0, y, 0.5)
-    pins += found
-    copy_end, found = resistor("xrr", 12.0, y + 2.0, 1.5)
-    pins += found
-    res_end = max(load_end, copy_end)
-    box(RPM, 12.0 - 0.2, y - 0.635, res_end + 0.2, y + 2.635)
-
+    # c2 and its dummy straight over the drains of their phi2 switches, the load capacitors outside them
     y = channel_top + 3.6
-    x = res_end + 3.0
-    for name, flip in (("xcl", False), ("xc2", False), ("xc2r", True), ("xcr", True)):
-        pins_of = mim(name, x, y, flip)
-        for net, px, py in pins_of:
+    c2_at = drains["xs5"] - SIZES["xc2"][1] + 0.5
+    dummy_at = drains["xs5r"] - 0.5
+    places = [("xcl", c2_at - 2.0 - SIZES["xcl"][1], False), ("xc2", c2_at, False),
+              ("xc2r", dummy_at, True), ("xcr", dummy_at + SIZES["xc2r"][1] + 2.0, True)]
+    for name, x, flip in places:
+        for net, px, py in mim(name, x, y, flip):
             stub(net, px, py, track_y[net], pin_via=False)
-        x += SIZES[name][1] + 2.0
+    x = places[-1][1] + SIZES["xcr"][1] + 2.0
+
+    start = x + 1.0
+    y = channel_top + 1.2
+    load_end, found = resistor("xrl", start, y, 0.5)
+    pins += found
+    copy_end, found = resistor("xrr", start, y + 2.0, 1.5)
+    pins += found
+    box(RPM, start - 0.2, y - 0.635, max(load_end, copy_end) + 0.2, y + 2.635)
 
     for net, px, py in pins:
         stub(net, px, py, track_y[net])
@@ -365,10 +398,15 @@ def draw():
     # tracks and labels
     extent = {}
     for net in track_y:
-        xs = [sx for n, sx, _, _ in stubs if n == net]
+        xs = [sx for n, sx, *_ in stubs if n == net]
         if not xs:
             sys.exit(f"net {net} has a track but no pin")
         extent[net] = (min(xs), max(xs))
+    for row in ROWS:
+        spans = sorted(extent[net] + (net,) for net in row)
+        for (_, high, net), (low, _, other) in zip(spans, spans[1:]):
+            if low - high < 1.0:
+                sys.exit(f"tracks of {net} and {other} overlap on one row")
     for pair_of in MATCHED:
         both = (min(extent[net][0] for net in pair_of), max(extent[net][1] for net in pair_of))
         extent.update({net: both for net in pair_of})
@@ -378,6 +416,8 @@ def draw():
         if net in PORTS or net in PROBED:
             cell.add(gdstk.Label(net, (snap(low), snap(ty)), layer=68, texttype=5))
     missing = set(n for n, *_ in stubs) - set(track_y)
+    if len(track_y) != sum(len(row) for row in ROWS):
+        sys.exit("a net has two rows")
     if missing:
         sys.exit(f"no track for {sorted(missing)}")
     check_stubs()
@@ -385,11 +425,18 @@ def draw():
 
 
 def check_stubs():
-    """met2 risers of different nets must keep 0.14 um apart; the pads are 0.32 wide"""
-    for index, (net, x, y0, y1) in enumerate(stubs):
-        for other, ox, oy0, oy1 in stubs[index + 1:]:
-            if net != other and abs(x - ox) < 0.32 + 0.14 and y0 - 0.16 < oy1 + 0.16 + 0.14 and oy0 - 0.16 < y1 + 0.16 + 0.14:
-                sys.exit(f"met2 risers of {net} and {other} collide at x = {x:.2f}, {ox:.2f}")
+    """met2 risers of different nets keep 0.14 um apart"""
+    def shapes(x, y_pin, y_track, pad):
+        return [(x - 0.1, min(y_pin, y_track), x + 0.1, max(y_pin, y_track)),
+                (x - pad, y_pin - pad, x + pad, y_pin + pad), (x - 0.16, y_track - 0.16, x + 0.16, y_track + 0.16)]
+
+    for index, (net, *one) in enumerate(stubs):
+        for other, *two in stubs[index + 1:]:
+            for a in shapes(*one):
+                for b in shapes(*two):
+                    gap = max(b[0] - a[2], a[0] - b[2], b[1] - a[3], a[1] - b[3])
+                    if gap < 0.14 and (net != other or gap > 0):
+                        sys.exit(f"met2 risers of {net} and {other} too close at x = {one[0]:.2f}, {two[0]:.2f}")
 
 
 if __name__ == "__main__":
