@@ -95,8 +95,8 @@ MIRRORED = {"xs5", "xdr2", "xl4", "xb4", "xl7", "xr2", "xr4", "xb3"}
 # drawn as two halves, one at each end of the latch
 SPLIT = {"xl1": 2}
 
-# channel tracks, bottom up; nets on one row lie apart along it. each latch node has its own side's
-# p node on one side and lclk on the other, and the nets of the capacitors and resistors go on top.
+# channel tracks, bottom up; nets on one row lie apart along it. each latch node has its own p node on
+# one side and lclk on the other, and the nets of the capacitors and resistors go on top.
 ROWS = [
     ["XT", "q"],
     ["n1", "p1", "qb"],
@@ -130,7 +130,7 @@ VIA2, MET3, VIA3, MET4, CAPM = (69, 44), (70, 20), (70, 44), (71, 20), (89, 44)
 NSDM, PSDM, NPC, LVTN, RPM, POLYRES = (93, 44), (94, 20), (95, 20), (125, 44), (86, 20), (66, 13)
 
 SD = 0.32
-SD_PAIR = 0.5
+SD_PAIR = 0.7
 RAIL = (-1.33, -0.92)
 SBUS = (-0.68, -0.36)
 GAP = 0.8
