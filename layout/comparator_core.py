@@ -337,6 +337,11 @@ def resistor(name, x0, y, pin_offset):
 
 
 def draw():
+    unrouted = {net for nets in NETS.values() for net in nets} - {net for row in ROWS for net in row}
+    if unrouted:
+        sys.exit(f"no track for {sorted(unrouted)}")
+    if SIZES["xl2"] != SIZES["xl3"]:
+        sys.exit("xl2 and xl3 share one common-centroid layout and must be of one size")
     pins = []
     drains = {}
     x = 0.0
@@ -366,7 +371,6 @@ def draw():
             box(PSDM, start + 0.8, -0.125, end - 0.15, max(heights[-len(names):]) - 0.92 + 0.125)
             box(NWELL, start - 0.2, RAIL[0] - 0.2, end + 0.2, max(heights[-len(names):]) - 0.92 + 0.3)
         x = end + 2.0
-    row_end = x - 2.0
 
     # channel
     base = max(heights) + 0.7
@@ -415,13 +419,9 @@ def draw():
         box(MET1, low - 0.16, ty - 0.16, high + 0.16, ty + 0.16)
         if net in PORTS or net in PROBED:
             cell.add(gdstk.Label(net, (snap(low), snap(ty)), layer=68, texttype=5))
-    missing = set(n for n, *_ in stubs) - set(track_y)
     if len(track_y) != sum(len(row) for row in ROWS):
         sys.exit("a net has two rows")
-    if missing:
-        sys.exit(f"no track for {sorted(missing)}")
     check_stubs()
-    return row_end
 
 
 def check_stubs():
