@@ -83,7 +83,7 @@ PARTS = [
     ("pfet", ["xi1", "xi3", "xi5"]),
     ("nfet", ["xi2", "xi4", "xi6", "xs3", "xs1", "xs2", "xs4", "xm1", "xm2", "xdr1", "xs5", "xs5r", "xdr2"]),
     ("pfet", ["xb1", "xr3", "xr1", "xl6"]),
-    ("nfet", ["xl1", "xb2", "xl4", "pair", "xl5", "xb4", "xl1"]),
+    ("nfet", ["xl1", "xb2", "xl4", "pair", "xl5", "xb4"]),
     ("pfet", ["xl7", "xr2", "xr4", "xb3"]),
     ("pfet", ["xq1", "xq2", "xq5", "xq6", "xo1"]),
     ("nfet", ["xq3", "xq4", "xq7", "xq8", "xo2"]),
@@ -91,9 +91,6 @@ PARTS = [
 
 # drawn mirrored, so that the two sides of the latch and of its inputs face each other
 MIRRORED = {"xs5", "xdr2", "xl4", "xb4", "xl7", "xr2", "xr4", "xb3"}
-
-# drawn as two halves, one at each end of the latch
-SPLIT = {"xl1": 2}
 
 # channel tracks, bottom up; nets on one row lie apart along it. each latch node has its own p node on
 # one side and lclk on the other, and the nets of the capacitors and resistors go on top.
@@ -207,7 +204,7 @@ def mos(name, x0, rail):
     """one transistor: gates joined by a poly bar to a contact on the left, sources to a bus below, drains above"""
     kind, w, l, nf = SIZES[name]
     drain, gate, source = NETS[name]
-    finger = w / nf / SPLIT.get(name, 1)
+    finger = w / nf
     pitch = l + SD
     xc = [x0 + 1.05 + index * pitch for index in range(nf + 1)]
     box(DIFF, xc[0] - SD / 2, 0, xc[-1] + SD / 2, finger)
@@ -351,10 +348,10 @@ def draw():
         rail = "VSS" if kind == "nfet" else "VDDA"
         pins.append((rail, start + 0.4, sum(RAIL) / 2))
         x += 1.0
-        for position, name in enumerate(names):
+        for name in names:
             first = len(cell.polygons)
             right, height, found = pair(x) if name == "pair" else mos(name, x, rail)
-            if name in MIRRORED or name in names[:position]:
+            if name in MIRRORED:
                 middle = (x + right) / 2
                 for polygon in cell.polygons[first:]:
                     polygon.mirror((middle, 0), (middle, 1))
