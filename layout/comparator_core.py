@@ -92,15 +92,15 @@ PARTS = [
 # drawn mirrored, so that the two sides of the latch and of its inputs face each other
 MIRRORED = {"xs5", "xdr2", "xl4", "xb4", "xl7", "xr2", "xr4", "xb3"}
 
-# channel tracks, bottom up; nets on one row lie apart along it. each latch node has its own p node on
-# one side and lclk on the other, and the nets of the capacitors and resistors go on top.
+# channel tracks, bottom up; nets on one row lie apart along it. each latch node lies beside its own p
+# node, lclk runs between p1 and p2, and the nets of the capacitors and resistors go on top.
 ROWS = [
     ["XT", "q"],
-    ["n1", "p1", "qb"],
-    ["AZM", "x1", "q1"],
+    ["n1", "x1", "qb"],
+    ["AZM", "p1", "q1"],
     ["PHI1E", "LCLK", "q5"],
-    ["PHI1D", "x2", "CMP"],
-    ["PHI1B", "p2"],
+    ["PHI1D", "p2", "CMP"],
+    ["PHI1B", "x2"],
     ["PHI1"],
     ["VBC", "tail"],
     ["VCM"],
