@@ -5,9 +5,9 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 CONTROLLER := build/rtl/controller.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps gmid controller test check convert signoff crossings clean
+.PHONY: all deps gmid controller layout picture test check convert signoff crossings clean
 
-all: deps gmid controller
+all: deps gmid controller layout
 
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -26,6 +26,15 @@ build/rtl/controller.json: rtl/controller.sv rtl/synth.ys build/rtl/cells.lib
 
 $(CONTROLLER): build/rtl/controller.json python/weir/netlist.py
 	python3 -m weir.netlist $< controller $@
+
+layout: build/gds/comparator_core.gds
+
+build/gds/comparator_core.gds: layout/comparator_core.py
+	mkdir -p build/gds
+	python3 layout/comparator_core.py $@
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/gds/comparator_core.gds doc/comparator_core.png
 
 test: deps
 	python3 -m pytest -q tests
