@@ -4,7 +4,7 @@ import gdstk
 
 # device sizes, um (mim: w and l of the top plate)
 SIZES = {
-    "xm1": ("nfet", 8, 0.15, 10),
+    "xm1": ("lvt", 8, 0.15, 10),
     "xm2": ("nfet", 4, 0.25, 4),
     "xrl": ("res", 0.35, 47, 1),
     "xcl": ("mim", 3.7, 3.7, 1),
