@@ -44,7 +44,7 @@ rd1 lsb_s d1 1k
 rd0 lsb_s d0 1k
 
 * lclk is low for .op, .ac and .noise and rises at 1 ns in the latch transient
-vlclk lclk_s 0 pulse(0 {vdd} 1n 100p 100p 4n 10n)
+vlclk lclk_s 0 pulse(0 {vdd} 1n 100p 100p 8n 20n)
 rlclk lclk_s lclk 1k
 
 xload col vbn vbnc 0 sf_load
@@ -151,11 +151,11 @@ destroy all
 
 * latch integration from lclk rising with both inputs at vcm
 * the integration ends when x1 has fallen by a pmos threshold and the cross-coupled pair takes over
-* 1e6 h on xt stopped the fast corner's first time step, and 1 h is still open over 3 ns
+* 1e6 h on xt stopped the fast corner's first time step, and 1 h is still open over 8 ns
 * the latch input on vx, all its fingers, is found by weir.noise in the netlist
 save v(lclk) v(xcomp.x1) LATCH_PROBES
 alter lxt 1
-tran 2p 3n
+tran 2p 8n
 let half = $supply/2
 let trip = $supply - 0.45
 meas tran t_clock when v(lclk)=half rise=1

@@ -2,6 +2,9 @@ comparator core offset on its cdac load
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/bias_gen.spice
 
+* gear: the default integration stopped on a latch edge of the extracted core at the slow corner
+.options method=gear reltol=1e-4
+
 .param vin=1.0 step=0.25m span=4m tbit=62.5n t1=500n
 .param tstair={t1+2*tbit}
 
