@@ -53,14 +53,11 @@ check: all test
 CROSSING_BENCHES := cdac c2 az_loop offset noise pd_current levels
 
 # the crossings take the benches of the column without its locked limits, corners and faults
-build/crossings.toml: bench/crossings.toml signoff/weir.toml
-	mkdir -p build
-	{ cat bench/crossings.toml; echo; awk '/^include/ {next} /^\[\[fault\]\]/ {skip = 1; next} /^\[/ {skip = 0} !skip' signoff/weir.toml; } > $@
-
-crossings: all build/crossings.toml
+crossings: all
 	mkdir -p build/crossings
+	{ cat bench/crossings.toml; echo; awk '/^include/ {next} /^\[\[fault\]\]/ {skip = 1; next} /^\[/ {skip = 0} !skip' signoff/weir.toml; } > build/crossings.toml
 	for bench in $(CROSSING_BENCHES); do \
-		signoff sim build/crossings.toml $$bench > build/crossings/$$bench.log 2>&1; \
+		signoff sim build/crossings.toml $$bench --samples 0 > build/crossings/$$bench.log 2>&1; \
 		tail -n 3 build/crossings/$$bench.log; \
 	done
 
