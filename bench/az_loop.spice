@@ -26,7 +26,7 @@ xbias iref pda vbn vbnc vbp vbc vcm vdda 0 bias_gen
 
 * core with its input gate moved to xg by weir.azloop
 * tian's probe: vinj from the gate (plus) to xt, iinj into the gate
-x1 xt cmp vcm vbc phi1 phi2 lclk vdda 0 xg comparator_core_broken
+xcomp xt cmp vcm vbc phi1 phi2 lclk vdda 0 xg comparator_core_broken
 vinj xg xt dc 0 ac 1
 iinj 0 xg dc 0 ac 0
 
@@ -48,10 +48,10 @@ cw_lclk lclk 0 10f
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(xt) v(xg) i(vinj) v(x1.po) v(vcm) v(vbc)
+save v(xt) v(xg) i(vinj) v(xcomp.po) v(vcm) v(vbc)
 
 op
-print v(xt) v(x1.po) v(vcm) v(vbc)
+print v(xt) v(xcomp.po) v(vcm) v(vbc)
 
 * voltage injection
 ac dec 40 1meg 100g

@@ -26,7 +26,7 @@ xbias iref pda vbn vbnc vbp vbc vcm vdda 0 bias_gen
 vmeter vcm vcm_core 0
 itest 0 vcm dc 0 ac 0
 
-x1 xt cmp vcm_core vbc phi1 phi2 lclk vdda 0 comparator_core
+xcomp xt cmp vcm_core vbc phi1 phi2 lclk vdda 0 comparator_core
 
 * estimated wire and flip-flop loads of the column
 cw_xt xt 0 2f
@@ -47,14 +47,14 @@ set num_threads=1
 op
 let xt_zero = v(xt)
 set xt_zero = $&xt_zero
-print v(xt) v(x1.po) v(vcm) v(vbc)
+print v(xt) v(xcomp.po) v(vcm) v(vbc)
 
 alter vxt dc=$xt_zero
 alter rxt = 100
 alter vphi1 dc=0
 ac lin 1 1meg 1meg
 let current_xt = i(vmeter)
-let po_xt = v(x1.po)
+let po_xt = v(xcomp.po)
 let vcm_xt = v(vcm_core)
 
 * bias_gen's vcm moves by about 2% of po, so a second run with a test current into vcm finds the
@@ -63,7 +63,7 @@ alter vxt ac=0
 alter itest ac=1
 ac lin 1 1meg 1meg
 let admittance = i(vmeter)/v(vcm_core)
-let po_vcm = v(x1.po)/v(vcm_core)
+let po_vcm = v(xcomp.po)/v(vcm_core)
 let current = ac1.current_xt - admittance*ac1.vcm_xt
 let swing = ac1.po_xt - po_vcm*ac1.vcm_xt
 let c2_ff = -1e15*imag(current/swing)/(2*pi*1meg)
@@ -73,6 +73,6 @@ print c2_ff po_swing vcm_share
 
 * the point of the ac runs, phi1 open and xt driven at its autozero level
 op
-print v(xt) v(x1.po) v(x1.vx) v(vcm)
+print v(xt) v(xcomp.po) v(xcomp.vx) v(vcm)
 .endc
 .end

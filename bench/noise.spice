@@ -128,7 +128,7 @@ write noise_decision.raw all
 destroy all
 
 * impedance of vx and vr to 1 a at the band's lower edge, for the capacitance as c2's switches open
-* there c2 is 18 megohm against some 50 kohm at po or por, so the far plate counts as held
+* there c2 is 18 megohm against some 50 kohm at po or podummy, so the far plate counts as held
 alter vrefp ac=0
 alter vrefn ac=0
 alter ivx ac=1

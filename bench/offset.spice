@@ -43,7 +43,7 @@ vsample sample_source 0 {vdd}
 rsample sample_source sample 100
 xdac col vrefp vrefn vcm xt 0 0 0 0 0 0 0 0 0 0 sample phi1 vdda 0 cdac
 
-x1 xt cmp vcm vbc phi1 phi2 lclk vdda 0 comparator_core
+xcomp xt cmp vcm vbc phi1 phi2 lclk vdda 0 comparator_core
 
 * estimated wire and flip-flop loads of the column
 cw_xt xt 0 2f
@@ -61,7 +61,7 @@ cw_lclk lclk 0 10f
 
 .control
 set num_threads=1
-save v(col) v(xt) v(x1.po) v(cmp) v(lclk) v(vcm) v(vbc)
+save v(col) v(xt) v(xcomp.po) v(cmp) v(lclk) v(vcm) v(vbc)
 tran 100p 2.7u
 
 * trip point
@@ -87,8 +87,8 @@ meas tran col_sampled find v(col) at=620n
 meas tran col_step find v(col) at=780n
 meas tran xt_sampled find v(xt) at=620n
 meas tran xt_step find v(xt) at=780n
-meas tran po_sampled find v(x1.po) at=620n
-meas tran po_step find v(x1.po) at=780n
+meas tran po_sampled find v(xcomp.po) at=620n
+meas tran po_step find v(xcomp.po) at=780n
 let divider_k = (xt_step - xt_sampled)/(col_step - col_sampled)
 let gain = -(po_step - po_sampled)/(xt_step - xt_sampled)
 print divider_k gain

@@ -55,12 +55,12 @@ xautozero PO XT VCM PHI1 VDDA VSS comparator_autozero
 * c2 and its dummy on the reference input
 * the dummy c2 sits on a copy of po's load, so that the latch's kickback moves vx and vr alike
 xsample PO VX VCM PHI2 VSS comparator_sample
-xreference POR VR VCM PHI2 VSS comparator_sample
-xrr VDDA POR VSS sky130_fd_pr__res_high_po_0p35 l=47
-xcr POR VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-xdr1 POR VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xreference PODUMMY VR VCM PHI2 VSS comparator_sample
+xrr VDDA PODUMMY VSS sky130_fd_pr__res_high_po_0p35 l=47
+xcr PODUMMY VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+xdr1 PODUMMY VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * off, copy of xs1's junction on po
-xdr2 POR VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=4 ad=0.58 as=0.70 pd=6.0 ps=7.0
+xdr2 PODUMMY VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=4 ad=0.58 as=0.70 pd=6.0 ps=7.0
 * off, copy of xm2's drain on po
 
 * strongarm

@@ -62,7 +62,7 @@ NETS = {
     "xs1": ("PO", "PHI1D", "AZM"), "xs2": ("AZM", "PHI1", "XT"),
     "xs3": ("AZM", "PHI1E", "VCM"), "xs4": ("XT", "PHI1B", "XT"),
     "xs5": ("VX", "PHI2", "VCM"), "xs5r": ("VR", "PHI2", "VCM"),
-    "xdr1": ("POR", "VSS", "VSS"), "xdr2": ("POR", "VSS", "VSS"),
+    "xdr1": ("PODUMMY", "VSS", "VSS"), "xdr2": ("PODUMMY", "VSS", "VSS"),
     "xl1": ("tail", "LCLK", "VSS"), "xl2": ("p1", "VX", "tail"), "xl3": ("p2", "VR", "tail"),
     "xl4": ("x1", "x2", "p1"), "xl5": ("x2", "x1", "p2"),
     "xl6": ("x1", "x2", "VDDA"), "xl7": ("x2", "x1", "VDDA"),
@@ -73,8 +73,8 @@ NETS = {
     "xq1": ("q1", "r", "VDDA"), "xq2": ("q", "qb", "q1"), "xq3": ("q", "r", "VSS"), "xq4": ("q", "qb", "VSS"),
     "xq5": ("q5", "s", "VDDA"), "xq6": ("qb", "q", "q5"), "xq7": ("qb", "s", "VSS"), "xq8": ("qb", "q", "VSS"),
     "xo1": ("CMP", "qb", "VDDA"), "xo2": ("CMP", "qb", "VSS"),
-    "xcl": ("PO", "VSS"), "xc2": ("VX", "PO"), "xc2r": ("VR", "POR"), "xcr": ("POR", "VSS"),
-    "xrl": ("PO", "VDDA"), "xrr": ("POR", "VDDA"),
+    "xcl": ("PO", "VSS"), "xc2": ("VX", "PO"), "xc2r": ("VR", "PODUMMY"), "xcr": ("PODUMMY", "VSS"),
+    "xrl": ("PO", "VDDA"), "xrr": ("PODUMMY", "VDDA"),
 }
 
 # rows of devices, left to right; "pair" is the latch input pair xl2 and xl3, and the latch is
@@ -109,17 +109,17 @@ ROWS = [
     [],
     ["VX"],
     ["VR"],
-    ["POR"],
+    ["PODUMMY"],
     ["PO"],
     ["VSS"],
     ["VDDA"],
 ]
 
 # track pairs drawn to one length
-MATCHED = [("VX", "VR"), ("PO", "POR")]
+MATCHED = [("VX", "VR"), ("PO", "PODUMMY")]
 
 PORTS = ["XT", "CMP", "VCM", "VBC", "PHI1", "PHI2", "LCLK", "VDDA", "VSS"]
-PROBED = ["PO", "VX", "VR", "POR", "x1", "x2"]
+PROBED = ["PO", "VX", "VR", "PODUMMY", "x1", "x2"]
 
 NWELL, DIFF, TAP, POLY, LICON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44)
 LI, MCON, MET1, VIA1, MET2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)

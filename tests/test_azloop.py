@@ -235,7 +235,7 @@ def test_schematic_input_device_moves_to_the_gate_port():
     assert lines["xxpreamp_xm2"][1:4] == ["po", "vbc", "xpreamp_n1"]
     # both copies of comparator_sample, each on its own nets
     assert lines["xxsample_xc2"][1:3] == ["vx", "po"]
-    assert lines["xxreference_xc2"][1:3] == ["vr", "por"]
+    assert lines["xxreference_xc2"][1:3] == ["vr", "podummy"]
     assert sum(words[2] == "xg" for words in lines.values() if words[0].startswith("x")) == 1
 
 

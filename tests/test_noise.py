@@ -187,7 +187,7 @@ def test_core_without_latch_input_fails():
         noise.latch_inputs(noise.core_devices(text))
 
 
-@pytest.mark.parametrize("old, new", [("POR", "PQR"), ("PHI2 VCM", "LCLK VCM")])
+@pytest.mark.parametrize("old, new", [("PODUMMY", "PQDUMMY"), ("PHI2 VCM", "LCLK VCM")])
 def test_core_without_a_net_or_a_block_fails(old, new):
     with pytest.raises(ValueError):
         noise.core_blocks(noise.core_devices(SMALL.read_text().replace(old, new)))

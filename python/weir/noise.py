@@ -22,12 +22,11 @@ PHI2_DELAY = 31.25e-9
 GAMMA = 1.0
 
 COUNTED = ("load", "bias", "cdac", "preamp", "switches", "reference", "latch_reset")
-APART = ("pixel", "bench")
 BLOCKS = {"xload": "load", "xbias": "bias", "xdac": "cdac", "xpix": "pixel"}
 CORE = "comparator_core"
 INSTANCE = "xcomp"
 CORE_BLOCKS = ("preamp", "switches", "reference", "latch_reset")
-NETS = ("xt", "po", "vx", "vr", "por", "vbc", "phi1", "phi2", "vdda", "vss")
+NETS = ("xt", "po", "vx", "vr", "podummy", "vbc", "phi1", "phi2", "vdda", "vss")
 SUPPLIES = {"vdda", "vss", *azloop.GROUNDS}
 FIGURES = ("c1_f", "gain_sampled", "f_preamp_hz", "gain_decision", "gm_latch_s", "id_latch_a",
            "t_integrate_s", "swing_v", "probe_hz", "z_vx_real_ohm", "z_vx_imag_ohm", "z_vr_real_ohm",
@@ -154,7 +153,7 @@ def phase_nets(devices):
 def core_blocks(devices):
     """The block of each device, from its connections.
 
-    reference: a channel or terminal on the dummy's nets POR and VR
+    reference: a channel or terminal on the dummy's nets PODUMMY and VR
     switches: a gate on a phase or its inverters, or a terminal on VX
     preamp: a gate on XT or VBC, or a terminal on PO or XT
     latch_reset: the rest
@@ -168,7 +167,7 @@ def core_blocks(devices):
     for path, element in devices.items():
         if azloop.is_mos(element):
             channel, gate = {element.nodes[0], element.nodes[2]}, element.nodes[1]
-            if channel & {"por", "vr"}:
+            if channel & {"podummy", "vr"}:
                 block = "reference"
             elif gate in phases:
                 block = "switches"
@@ -178,7 +177,7 @@ def core_blocks(devices):
                 block = "latch_reset"
         else:
             terminals = set(element.nodes)
-            if terminals & {"por", "vr"}:
+            if terminals & {"podummy", "vr"}:
                 block = "reference"
             elif "vx" in terminals:
                 block = "switches"

@@ -29,16 +29,16 @@ X25 xautozero_AZM xautozero_phi1e VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0
 X26 XT xautozero_phi1b XT VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 X27 vx po sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 X28 vx PHI2 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-X29 vr por sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+X29 vr podummy sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 X30 vr PHI2 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-X31 VDDA por VSS sky130_fd_pr__res_high_po_0p35 l=47
-X32 por VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-X33 por VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.29 ps=8.58
-X34 por VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.29 ps=8.58
-X35 por VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.145 as=0.175 pd=1.5 ps=1.75
-X36 por VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.145 as=0.175 pd=1.5 ps=1.75
-X37 por VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.145 as=0.175 pd=1.5 ps=1.75
-X38 por VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.145 as=0.175 pd=1.5 ps=1.75
+X31 VDDA podummy VSS sky130_fd_pr__res_high_po_0p35 l=47
+X32 podummy VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+X33 podummy VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.29 ps=8.58
+X34 podummy VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.29 ps=8.58
+X35 podummy VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.145 as=0.175 pd=1.5 ps=1.75
+X36 podummy VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.145 as=0.175 pd=1.5 ps=1.75
+X37 podummy VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.145 as=0.175 pd=1.5 ps=1.75
+X38 podummy VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.145 as=0.175 pd=1.5 ps=1.75
 X39 tail LCLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 X40 p1 vx tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58
 X41 p1 vx tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58

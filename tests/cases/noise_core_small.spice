@@ -22,8 +22,8 @@ xc2 VX PO sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * dummy side
 xs6 VR PHI2 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
-xc3 VR POR sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xrr VDDA POR VSS sky130_fd_pr__res_high_po_0p35 l=10
+xc3 VR PODUMMY sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xrr VDDA PODUMMY VSS sky130_fd_pr__res_high_po_0p35 l=10
 
 * latch, its vx input in two fingers
 xtail tail LCLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
