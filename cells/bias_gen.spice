@@ -1,10 +1,8 @@
 .subckt bias_gen IREF PDA VBN VBNC VBP VBC VCM VDDA VSS
 
-* power-down inverter
+* power-down inverter, minimum size
 xpi pdab PDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* logic, minimum length
 xni pdab PDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* logic, minimum length
 
 * reference diode and vbn filter
 xn1 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -16,11 +14,11 @@ xcn VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=
 xsn IREF PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * shunts iref and pulls vbn to vss through the resistor
 
-* preamp load bias
+* pmos mirror reference for the cascode gates
 xnp VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * gm/id 6, l 4: copy of the reference diode, gate on the filtered vbn
 xpp VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* gm/id 10, l 1: one finger of the preamp load
+* gm/id 10, l 1: diode that the vbc and vbnc branches copy
 xcp VDDA VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * about 0.8 pf filter
 xsp VBP pdab VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -4,30 +4,24 @@ xm1 n1 XT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=10 ad=1.16 as=1.39 p
 xm2 PO VBC n1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=4 ad=0.58 as=0.70 pd=6.0 ps=7.0
 * gm/id 14, l 0.25: cascode, keeps miller capacitance off xt
 
-* the load is a resistor to vdda, not a current source, so the gain holds over the 0.35 v of output swing
-* at t2. with its current set by vdda - po the gain stays near 15 at every corner.
+* the load is a resistor to vdda rather than a current source, so the gain holds over the swing at t2
 xrl VDDA PO VSS sky130_fd_pr__res_high_po_0p35 l=47
+* gain 15 to 24 with the input device over the corners and crossings
 xcl PO VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-* load cap: with c2 it sets the noise bandwidth and a 4 ns pole
+* with c2 sets the noise bandwidth and a 4 ns pole
 
 .ends comparator_preamp
 
 .subckt comparator_autozero PO XT VCM PHI1 VDDA VSS
-* phase chain
+* phase chain, minimum inverters with a double one on xs1's gate
 * xs2 opens on phi1 itself, xs1 one gate later, so that xs1's charge never reaches xt. the middle node goes
 * to vcm only after xs1 is open.
 xi1 PHI1B PHI1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* logic, l 0.15: minimum inverter
 xi2 PHI1B PHI1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* logic, l 0.15: minimum inverter
 xi3 PHI1D PHI1B VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-* logic, l 0.15: drives xs1's gate
 xi4 PHI1D PHI1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* logic, l 0.15: drives xs1's gate
 xi5 PHI1E PHI1D VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* logic, l 0.15: minimum inverter
 xi6 PHI1E PHI1D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* logic, l 0.15: minimum inverter
 
 * t-switch, middle held at vcm while open
 xs1 PO PHI1D AZM VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -63,7 +57,7 @@ xdr1 PODUMMY VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=
 xdr2 PODUMMY VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=4 ad=0.58 as=0.70 pd=6.0 ps=7.0
 * off, copy of xm2's drain on po
 
-* strongarm
+* strongarm, its cross-coupled pair and reset devices at minimum size for fast regeneration
 xl1 tail LCLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * tail switch, l 0.15: evaluates on lclk
 xl2 p1 VX tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
@@ -71,54 +65,32 @@ xl2 p1 VX tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.5
 xl3 p2 VR tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 * l 0.5: 6 mv offset sigma
 xl4 x1 x2 p1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* l 0.15: latch pair, fast regeneration
 xl5 x2 x1 p2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* l 0.15: latch pair, fast regeneration
 xl6 x1 x2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* l 0.15: latch pair, fast regeneration
 xl7 x2 x1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* l 0.15: latch pair, fast regeneration
 xr1 x1 LCLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* reset, l 0.15: minimum size, 31 ns to reset
 xr2 x2 LCLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* reset, l 0.15: minimum size, 31 ns to reset
 xr3 p1 LCLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* reset, l 0.15: minimum size, 31 ns to reset
 xr4 p2 LCLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* reset, l 0.15: minimum size, 31 ns to reset
 
-* buffers keep the sr latch's state off x1 and x2
+* buffers keep the sr latch's state off x1 and x2, minimum inverters
 * without them the latch's miller charge slowed the side that had to flip, about 10 mv of hysteresis at vx
 xb1 s x1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* logic, l 0.15: minimum inverter
 xb2 s x1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* logic, l 0.15: minimum inverter
 xb3 r x2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* logic, l 0.15: minimum inverter
 xb4 r x2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* logic, l 0.15: minimum inverter
 
-* sr latch holds the decision through reset
+* sr latch of minimum nor gates, holds the decision through reset
 xq1 q1 r VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* logic, l 0.15: minimum nor latch
 xq2 q qb q1 VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* logic, l 0.15: minimum nor latch
 xq3 q r VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* logic, l 0.15: minimum nor latch
 xq4 q qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* logic, l 0.15: minimum nor latch
 xq5 q5 s VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* logic, l 0.15: minimum nor latch
 xq6 qb q q5 VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* logic, l 0.15: minimum nor latch
 xq7 qb s VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* logic, l 0.15: minimum nor latch
 xq8 qb q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* logic, l 0.15: minimum nor latch
 
-* output driver
+* output driver for the controller input and its wire
 xo1 CMP qb VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* logic, l 0.15: drives the controller input and wire
 xo2 CMP qb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* logic, l 0.15: drives the controller input and wire
 .ends comparator_core
