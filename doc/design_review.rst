@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan of the column was read against the requirements by reviewers who had no part in it, working
-concrete cases by hand at the worst corner. Each finding below gives the failing case, its severity, the fix
+concrete cases at the worst corner by reading and arithmetic. Each finding below gives the failing case, its severity, the fix
 taken into the design or the reason for none, and the test or run that covers it, with that run's first
 result. First results come from ``signoff run signoff/weir.toml`` on 2026-12-23 at commit f349d9e, on the
 schematic (all blocks as transistors with estimated wire loads), unless the row says otherwise. Changes tried after
@@ -85,7 +85,8 @@ that run and taken out again are in the design notes.
      - serious
      - The input transmission gate, the PHI1, PHI2 and bridge-reset switches are low-threshold devices.
      - tg_r_max_kohm of the cdac bench at the slow corner; convert and step_capture at the slow corner.
-       First result: step_capture 98.15% (slow) to 106.16% (fast), tau_col_ns 3.69 to 5.59.0
+       Result: tg_r_max_kohm 2.66 at slow, 0.89 at tt and 0.64 at fast (``signoff sim signoff/weir.toml cdac`` on
+       2026-12-24, schematic); convert 0.101 LSB at slow (levels at commit 575464d, schematic).
    * - R2-1
      - The bias generator was missing from the noise estimate. Its reference diode shares VBN with the sink,
        so mirrored 10 times its noise power is 10 times the sink's own, and the preamp's bias lines carry it
