@@ -31,9 +31,9 @@ xs2 AZM PHI1 XT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xs3 AZM PHI1E VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * switch, l 0.15: minimum size, holds the middle node
 
-* half-size dummy on xt takes back the half of xs2's charge that goes to xt
-xs4 XT PHI1B XT VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* dummy, l 0.15: half of xs2
+* dummy on xt takes back xs2's charge, less what phi1b's wiring couples into xt in the layout
+xs4 XT PHI1B XT VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* dummy, l 0.15: 0.6 um leaves the extracted core's pedestal at -1.5 mV at tt
 .ends comparator_autozero
 
 .subckt comparator_sample PO VX VCM PHI2 VSS
