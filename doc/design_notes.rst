@@ -37,8 +37,8 @@ Wrong codes from the default integration
    CLK steady. Every column transient now runs in gear at reltol 1e-4 with KLU (bench/harness.spice).
    On the circuit of the first landing's failed rerun (CDAC logic PMOS at 0.25 um, VBC at 10 uA), levels at
    the slow corner converted 1.27143 V to 892 for 859 with the old setting, the D5 trial kept as in that
-   rerun, and 859 with the new one, every level within 0.1 LSB (runs of 2026-12-24 on commit 809c375, standard-threshold preamp
-   input). TIGHT_RESULT
+   rerun, and 859 with the new one, every level within 0.1 LSB (runs of 2026-12-24 on commit 809c375,
+   standard-threshold preamp input). TIGHT_RESULT
 
 Whole-column run time
    A controller-only transient of 3 us at a 0.1 ns step took 12 minutes. Of a 0.5 us run, 77 s went to
@@ -129,6 +129,38 @@ Flicker noise of the preamp input
    estimate at 105 C fell to 212 to 247 uV over the three corners (commit fe747c4), and the autozero phase
    margin at the slow corner rose from 69.7 to 77.9 degrees.
 
+Block benches on an ideal common mode
+   The offset, c2 and az_loop benches took VCM from a 0.9 V source behind 1 kOhm and VBC from a bench current
+   into a diode, where the column has VCM from bias_gen at 0.81 V (slow) to 0.99 V (fast). Each bench now
+   instantiates bias_gen fed with 2 uA and carries the column's wire loads. With the standard-threshold input
+   the offset at the slow corner fell from 3.09 to 1.41 LSB and the autozero margin there rose from 63.9 to
+   69.7 degrees, which an ideal 0.81 V source reproduces (69.8), so VCM's level was the cause (runs of
+   2026-12-24 at commit 533bd6e, schematic).
+
+VCM moving in the c2 bench
+   With bias_gen on VCM the pin moves by 2.0 to 2.8% of PO in the .ac run, which read C2 low. A second run
+   with a test current into VCM gives the pin's own admittance, and C2 is taken with VCM at ac ground. It then
+   equals the MIM value at every corner.
+
+Autozero bench tied to the schematic's sub-blocks
+   The az_loop deck built the loop from comparator_autozero, comparator_preamp and comparator_sample, so it
+   would have kept simulating the schematic after the core was drawn. It is now a command bench
+   (python/weir/azloop.py) that flattens the core from the simulated netlist and moves the gates on XT to a
+   probe net. On the schematic it agrees with the old deck within 0.3 degrees under the same bias.
+
+Noise bench tied to device names
+   The noise bench read the latch's gm and C2 by device name and grouped the noise by instance names, none of
+   which an extraction keeps. It is now a command bench that groups the core's devices by their connections,
+   finds the latch input fingers by their gate on VX, and takes kT/C2 from the whole capacitance on VX and
+   VR, measured by .ac with the switch open (45.15 fF at tt on the schematic against the MIM model's
+   39.6 fF). On the schematic the estimate moved by -0.2% at every corner. A netlist given to signoff by
+   a ``netlist`` key arrives as an include, so both command benches follow includes.
+
+Latch window of the noise bench
+   On the extracted core at the slow corner and 105 C the latch took 2.66 ns to integrate, longer than the
+   bench's 3 ns transient allowed after LCLK rose, and the measure of its trip failed. LCLK now stays high for
+   8 ns.
+
 Latch hysteresis
    The SR latch's Miller charge on the StrongARM outputs slowed the side that had to flip, about 10 mV of
    hysteresis at VX (1.3 LSB at the input). Inverters now buffer the StrongARM outputs.
@@ -145,3 +177,43 @@ First conversion after wake-up
    while the column voltage it samples is already settled, and so does the second, so the wake-up figure there
    is 2.93 us and not 0.93 us. With the VBC branch at 10 uA only the first conversion was off. The cause is not
    found yet.
+
+Comparator core layout
+----------------------
+
+Metal1 short of the last contact
+   The first DRC run found 13 errors in the kit's KLayout deck (m1.5) and 52 in Magic (met1.5). In tall source
+   and drain columns the mcons stood 0.045 um from the ends of the local interconnect, where the metal1 strips
+   stopped. The mcons now stay 0.06 um inside each column.
+
+PHI2 coupled to one latch input
+   The first extraction put 0.74 fF from PHI2 to VX and 0.03 fF to VR, because the VX riser stood beside the
+   gate riser of the dummy's PHI2 switch. The two PHI2 switches are now mirror images with their gates facing
+   each other (0.09 and 0.05 fF).
+
+Long latch nodes
+   With the output buffers at the far end of the row, x1 and x2 carried 19 and 21 fF of wiring, the latch took
+   4.5 to 6.0 ns to decide at tt (0.9 to 1.1 ns on the schematic) and the offset bound at tt was 3.68 LSB.
+   The latch is now mirrored about its input pair with PMOS on both sides, each latch node beside its own
+   p node, which gave a bound of 2.08 LSB at tt. The nodes still carry 12 to 14 fF.
+
+Parallel tail halves
+   With the latch tail drawn as two parallel halves, 16 to 18 of 20 offset runs stopped on an LCLK edge with
+   a time step too small in trapezoidal integration. The tail is one device again, and the offset bench runs
+   in gear at reltol 1e-4, without which 1 of 2 runs still stopped at the slow corner.
+
+PHI1 pedestal of the extracted core
+   In the layout PHI1B couples 0.43 fF into XT against 0.25 fF from PHI1, and XT carries 4.5 fF of wiring.
+   With the dummy switch at 1 um the pedestal moved PO at the sample 0.21 V below its autozero level at
+   the fast corner, the preamp's gain there fell, and the offset bench at fast read 2.72 LSB without
+   mismatch (1.12 on the schematic), with 4 of 20 mismatch runs finding no trip inside the bench's 4 mV
+   window. With the dummy at 0.6 um PO sits within 30 mV of its autozero level at every corner and the
+   nominal offset at fast is 1.12 LSB (runs of 2026-12-24, extracted core).
+
+Offset at the fast corner on the extracted core
+   With the 0.6 um dummy, 20 mismatch runs at the fast corner give a mean of 1.44 LSB and a sigma of
+   1.09 LSB, so the bound is 4.71 LSB against 4. On the extracted core k is 0.55 at fast (0.65 on the
+   schematic), because XT carries 4.5 fF more, and VX and VR carry 59 fF against 45 fF on the schematic
+   (noise bench, tt), so the latch's own offset is divided by less. The remedy is in the layout: a compact
+   latch beside C2 and shorter XT, VX and VR wiring. The row stays open.
+
