@@ -3,6 +3,12 @@ vrepa repa 0 {vdd}
 vrepix repix 0 {vpix}
 irep repa irep 2u
 xrepbias irep 0 vbnr vbncr vbpr vbcr vcmr repa 0 bias_gen
-xreppix colr fd_s 0 repix 0 pixel
+xreppix colr fdr 0 repix 0 pixel
 xrepload colr vbnr vbncr 0 sf_load
 crep colr 0 1p
+
+* the replica's fd is servoed so that colr sits on the target, so a dc sweep of vtarget reads each fd
+* level in one point. a sweep of fd itself solved the whole column at hundreds of points.
+vtarget target 0 1
+vrise rise target 0
+erep fdr 0 rise colr 1e7

@@ -8,38 +8,46 @@ vfd fd_s 0 pwl(0 2 1u 2)
 .control
 set num_threads=1
 
-* fd for each pedestal and for the pedestal plus 20 mv
-dc vfd 0.8 3.2 0.005
-let p = vector(32)
-let n = 0
+* pedestals at ideal codes 450.2 to 450.95, so that with the step each pair stays inside codes 448 to 479
+dc vtarget 0.952109375 0.9527 0.0001953125 vrise 0 0.02 0.02
+if length(v(fdr)) <> 8
+  echo "error: the replica search did not give 8 levels"
+  quit 1
+end
+let low = v(fdr)[0,3]
+let high = v(fdr)[4,7]
+
+* frame 0 wakes the column and is discarded
+* frame 2j + 1 converts pedestal j, frame 2j + 2 the pedestal with the step 3 ns after its phi1 clock edge
+let p = vector(30)
+let p[0] = 0
+let p[1] = low[0]
+let n = 2
 let j = 0
 while j < 4
-  let base = 1.0 + j * 0.8 / 4096
-  let top = base + 0.02
-  meas dc low find v(fd_s) when v(colr)=base
-  meas dc high find v(fd_s) when v(colr)=top
-
-* frame 2j converts the pedestal, frame 2j+1 the pedestal with the step 3 ns after its phi1 clock edge
-  let start = 2 * j * 1e-6 + 0.129e-6
-  let edge = (2 * j + 2) * 1e-6 + 0.003e-6
-  let p[n] = start
-  let p[n + 1] = low
-  let p[n + 2] = edge
-  let p[n + 3] = low
-  let p[n + 4] = edge + 0.2e-9
-  let p[n + 5] = high
-  let p[n + 6] = edge + 0.125e-6
-  let p[n + 7] = high
-  let n = n + 8
+  let edge = (2 * j + 3) * 1e-6 + 3e-9
+  let p[n] = edge
+  let p[n + 1] = low[j]
+  let p[n + 2] = edge + 0.2e-9
+  let p[n + 3] = high[j]
+  let n = n + 4
+  if j < 3
+    let p[n] = edge + 300e-9
+    let p[n + 1] = high[j]
+    let p[n + 2] = edge + 301e-9
+    let p[n + 3] = low[j + 1]
+    let n = n + 4
+  end
   let j = j + 1
 end
-let p[0] = 0
 alter @vfd[pwl] = p
 
 save v(col) v(fd_s) v(xcol.phi1) v(xcol.phi2) v(xcol.xcomp.vx) v(drdy) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
-tran 1n 8.75u
++ v(xcol.xt) v(xcol.xdac.bridge)
+tran 1n 9.72u
 set wr_singlescale
 set wr_vecnames
 wrdata step.txt v(col) v(fd_s) v(xcol.phi1) v(xcol.phi2) v(xcol.xcomp.vx) v(drdy) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
++ v(xcol.xt) v(xcol.xdac.bridge)
 .endc
 .end

@@ -1,23 +1,30 @@
-wake: power-down in c13 of a frame, released between clock edges, then four conversions
+wake: power-down from c13 of the first frame, released between clock edges, then six conversions
 .include harness.spice
 .include replica.spice
 
-vpd pd_s 0 pwl(0 0 2.59u 0 2.5902u {vdd} 3.60u {vdd} 3.6002u 0)
+* pd rises in c13 of frame 0, whose drdy must be withheld, and falls 15 ns after a rising clock edge
+vpd pd_s 0 pwl(0 0 1.59u 0 1.5902u {vdd} 2.515u {vdd} 2.5152u 0)
 rpd pd_s pd 100
 vfd fd_s 0 pwl(0 2 1u 2)
 
 .control
 set num_threads=1
 
-* fd for a mid-range column level
-dc vfd 0.8 3.2 0.01
-meas dc level find v(fd_s) when v(colr)=1.0
-alter @vfd[pwl] = [ 0 $&level 1e-6 $&level ]
+* fd for ideal code 464.0, inside codes 448 to 479
+dc vtarget 0.962890625 0.962890625 1
+let level = v(fdr)
+let p = vector(4)
+let p[1] = level
+let p[2] = 1e-6
+let p[3] = level
+alter @vfd[pwl] = p
 
-save v(col) v(pd) v(xcol.phi2) v(drdy) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
-tran 1n 8.3u
+save v(col) v(pd) v(clk) v(xcol.phi2) v(drdy) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
++ v(xcol.vbn) v(xcol.vbnc) v(xcol.vbc) v(xcol.vcm) v(xcol.xcomp.po)
+tran 1n 9.15u
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(col) v(pd) v(xcol.phi2) v(drdy) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+wrdata wake.txt v(col) v(pd) v(clk) v(xcol.phi2) v(drdy) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
++ v(xcol.vbn) v(xcol.vbnc) v(xcol.vbc) v(xcol.vcm) v(xcol.xcomp.po)
 .endc
 .end

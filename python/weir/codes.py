@@ -7,6 +7,8 @@ import numpy as np
 
 LSB = 0.8 / 1024
 BITS = 10
+CLOCK = 62.5e-9
+SEGMENT = 32
 
 
 def read_table(path):
@@ -77,8 +79,31 @@ def conversions(table, vdd, sample="phi2", ready="drdy", column="col", prefix="d
             if abs(level - vdd / 2) < 0.25 * vdd:
                 raise ValueError(f"dout{bit} is at {level:.2f} V, neither low nor high, at {read_time:.3e} s")
             code |= (level > vdd / 2) << bit
-        results.append({"sample_s": sample_time, "vin": value_at(time, table[column], sample_time), "code": code})
+        results.append({"sample_s": sample_time, "ready_s": ready_time,
+                        "vin": value_at(time, table[column], sample_time), "code": code})
     return results
+
+
+def inside_segment(first, second):
+    """True when two codes share one 32-code segment and neither sits on its first or last code."""
+    segment = first // SEGMENT
+    if second // SEGMENT != segment:
+        return False
+    return all(1 <= code % SEGMENT <= SEGMENT - 2 for code in (first, second))
+
+
+def extremes(time, wave, windows):
+    """Lowest and highest value of a wave over a list of (start, end) windows."""
+    if not windows:
+        raise ValueError("no window")
+    low, high = math.inf, -math.inf
+    for start, end in windows:
+        inside = (time >= start) & (time <= end)
+        if not np.any(inside):
+            raise ValueError(f"no point of the run between {start:.3e} and {end:.3e} s")
+        low = min(low, float(wave[inside].min()))
+        high = max(high, float(wave[inside].max()))
+    return low, high
 
 
 def ideal_code(vin, vrefn=0.6, vrefp=1.4):
