@@ -275,9 +275,9 @@ def test_terms_of_known_figures():
     assert counted["decision_preamp"] == pytest.approx(100e-6)
     assert counted["decision_bias"] == pytest.approx(50e-6)
     assert apart == {"sampled_pixel": pytest.approx(200e-6)}
-    assert counted["ktc2"] == pytest.approx(noise.ktc(40e-15, 105) / 10, rel=1e-6)
-    assert counted["ktc2"] == pytest.approx(36.13e-6, abs=0.05e-6)
-    assert counted["ktc2_dummy"] == pytest.approx(45.70e-6, abs=0.05e-6)
+    assert counted["ktc2"] == pytest.approx(noise.ktc(40e-15, 105) / 8, rel=1e-6)
+    assert counted["ktc2"] == pytest.approx(45.16e-6, abs=0.05e-6)
+    assert counted["ktc2_dummy"] == pytest.approx(57.13e-6, abs=0.05e-6)
     assert counted["latch"] == pytest.approx(noise.latch_noise(1e-4, 1e-9, 105) / 8)
     assert tau == pytest.approx(15.92e-9, rel=1e-3)
     assert counted["ktc1_residue"] == pytest.approx(285.6e-6 * math.exp(-31.25 / 15.915), rel=2e-3)
@@ -346,5 +346,5 @@ def test_report_prints_both_node_capacitances(capsys):
     lines = capsys.readouterr().out.splitlines()
     assert "c_vx_ff = 40.00" in lines
     assert "c_vr_ff = 25.00" in lines
-    assert "ktc2_uv = 36.13" in lines
-    assert "ktc2_dummy_uv = 45.70" in lines
+    assert "ktc2_uv = 45.16" in lines
+    assert "ktc2_dummy_uv = 57.13" in lines

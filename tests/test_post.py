@@ -55,14 +55,15 @@ def test_levels_discard_the_settling_frame():
 
 
 @pytest.mark.parametrize("name", ["step_pairs.txt", "step_pairs_reversed.txt"])
-def test_step_capture_divides_by_the_step_at_the_sample(name):
+def test_step_capture_divides_by_the_settled_step(name):
     figures = post.step_figures(table(name), 1.8)
     steps = [present(tau) for tau in STEP_TAUS]
-    # mean code difference 25.75 over the mean step at the sample, not the settled one
-    assert figures["capture_pct"] == pytest.approx(25.75 * LSB * 1e3 / np.mean(steps) * 100, abs=0.01)
-    assert figures["capture_pct"] == pytest.approx(101.162, abs=0.01)
+    settled = 19.9 - 0.4 * (120 - STEP_DELAY) / 100
+    # mean code difference 25.75 over the settled step, not the one present at the sample
+    assert figures["capture_pct"] == pytest.approx(25.75 * LSB * 1e3 / settled * 100, abs=0.01)
+    assert figures["capture_pct"] == pytest.approx(102.981, abs=0.01)
     assert figures["step_present_mv"] == pytest.approx(np.mean(steps), abs=1e-3)
-    assert figures["step_settled_mv"] == pytest.approx(19.9 - 0.4 * (120 - STEP_DELAY) / 100, abs=1e-3)
+    assert figures["step_settled_mv"] == pytest.approx(settled, abs=1e-3)
     assert [pair["delay"] / NS for pair in figures["pairs"]] == pytest.approx([2.55] * 4, abs=1e-6)
 
 

@@ -324,8 +324,9 @@ def terms(figures, sampled, decision, temp_c):
     counted["latch"] = input_referred(latch_noise(figures["gm_latch_s"], figures["t_integrate_s"], temp_c),
                                       gain_decision)
     c_vx, c_vr = node_capacitances(figures)
-    counted["ktc2"] = input_referred(ktc(c_vx, temp_c), gain_sampled)
-    counted["ktc2_dummy"] = input_referred(ktc(c_vr, temp_c), gain_sampled)
+    # the charge frozen on vx and vr is read at the latch, where the input's gain is the decision state's
+    counted["ktc2"] = input_referred(ktc(c_vx, temp_c), gain_decision)
+    counted["ktc2_dummy"] = input_referred(ktc(c_vr, temp_c), gain_decision)
     counted["ktc1_residue"] = ktc_residue(figures["c1_f"], temp_c, PHI2_DELAY, tau)
     return counted, apart, tau
 

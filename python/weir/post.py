@@ -131,6 +131,7 @@ def step_figures(table, vdd):
 
     difference = np.mean([pair["stepped"]["code"] - pair["plain"]["code"] for pair in pairs])
     present = np.mean([pair["present"] for pair in pairs])
+    settled = np.mean([pair["settled"] for pair in pairs])
 
     # vx over the sar cycles of judged frames, phi2 falling to phi2 rising
     rising = codes.crossings(time, table["phi2"], vdd / 2, rising=True)
@@ -142,8 +143,9 @@ def step_figures(table, vdd):
         windows.append((point["sample_s"], ends[0]))
     vx_min, vx_max = codes.extremes(time, table["xcomp.vx"], windows)
 
-    return {"pairs": pairs, "capture_pct": difference * codes.LSB / present * 100,
-            "step_present_mv": present * 1e3, "step_settled_mv": np.mean([pair["settled"] for pair in pairs]) * 1e3,
+    # the row takes the share of the settled step, so a column short of its step at the sample counts as lost
+    return {"pairs": pairs, "capture_pct": difference * codes.LSB / settled * 100,
+            "step_present_mv": present * 1e3, "step_settled_mv": settled * 1e3,
             "tau_col_ns": max(pair["tau"] for pair in pairs) * 1e9, "vx_min_v": vx_min, "vx_max_v": vx_max,
             "kick_mv": np.mean([pair["kick"] for pair in pairs]) * 1e3,
             "tail_mv": np.mean([pair["tail"] for pair in pairs]) * 1e3,
