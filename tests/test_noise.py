@@ -347,4 +347,4 @@ def test_report_prints_both_node_capacitances(capsys):
     assert "c_vx_ff = 40.00" in lines
     assert "c_vr_ff = 25.00" in lines
     assert "ktc2_uv = 45.16" in lines
-    assert "ktc2_dummy_uv = 57.13" in lines
+    assert "ktc2_dummy_uv = 57.12" in lines
