@@ -98,10 +98,115 @@ that run and taken out again are in the design notes.
        the design notes). The noise row is still open.
      - noise row at 105 C, with the bias terms printed by the noise bench. First result: 393.9 uV at the fast corner; 340.1 uV with the VBC capacitor in a rerun (``signoff sim signoff/weir.toml noise --corner fast`` at commit 8705363, schematic).
 
+Review of the first landing
+---------------------------
+
+The first landing was read against the specification by one reviewer working from its netlists, benches and
+the waveform tables of its full run. Each case below was repaired, and its covering run is given. Runs are
+``signoff sim`` runs of 2026-12-24 unless a row names the full run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, result
+   * - L-1
+     - Trapezoidal integration at reltol 1e-3 gave single wrong codes (level 3 at fast 444 for 442.5, and
+       607 for 720 at a crossing), which made the inl and wake-up misses.
+     - serious
+     - Every column transient runs in gear at reltol 1e-4 with KLU.
+     - levels at slow on one circuit (commit 809c375, schematic): 892 for 859 with the old setting, 859 with
+       the new one. levels at fast (fe747c4, schematic): inl 0.065 LSB. The first landing's break at slow was
+       the same artefact (design notes).
+   * - L-2
+     - The first judged conversion of levels and step came 0.84 us after PDA fell, inside the wake-up.
+     - moderate
+     - One settling frame first, printed as discarded. The first judged sample comes 1.84 us after PDA falls,
+       beyond the wake-up of 0.954 us.
+     - levels and step at fast and slow: the settling code equals the first judged code at fast (26 and 451).
+   * - L-3
+     - The wake bench took the fourth conversion as steady and converted 1.0 V, on the MSB carry.
+     - serious
+     - The bench starts from the power-down state, converts ideal code 464.0, and takes the steady code from
+       the last three conversions, which must agree within 0.5 LSB.
+     - wake: 0.954 us at fast and slow (schematic); the same with the release 1 us later.
+   * - L-4
+     - The step pedestals sat on the MSB carry, and the step was divided by the column 120 ns later.
+     - serious
+     - Pedestals at ideal codes 450.2 to 450.95, each pair inside codes 448 to 479, spacing checked. The step
+       at the sample and the settled step are taken against the plain frame. The 0.5 mV drift was the PHI1
+       kick of the plain frame's column, not a drift.
+     - step (schematic): 19.87 mV at the sample and 20.00 mV settled at fast, 19.99 and 20.00 at slow.
+   * - L-5
+     - offset, az_loop and c2 took VCM and VBC from ideal sources.
+     - serious
+     - bias_gen with a 2 uA bench current biases each bench, with the column's wire loads.
+     - offset (standard-threshold input, commit 533bd6e, schematic): 1.645, 1.413 and 2.855 LSB at tt, slow
+       and fast; c2 39.60, 46.06 and 33.75 fF; az_phase_margin 88.6, 69.7 and 87.7 degrees.
+   * - L-6
+     - VX follows PO's whole swing through C2 and leaves the rails.
+     - moderate
+     - None yet. A clamp on PO or a reset level for VX from a replica of the autozero level changes the plan
+       and waits for its review.
+     - step (schematic): VX 0.120 to 1.817 V at slow and 0.461 to 2.202 V at fast. Open in signoff/pending.
+   * - L-7
+     - Without any bias term the noise was still 360 uV, mostly flicker of the preamp's input device.
+     - serious
+     - VBC at 10 uA behind a MOS capacitor, and a low-threshold input device of the same size, whose flicker
+       at 1 MHz is a quarter of the standard device's.
+     - noise at 105 C: 394 to 340 uV with VBC (809c375), 212 to 247 uV with the input device (fe747c4), 186 to
+       217 uV on the extracted core.
+   * - L-8
+     - At ss, 1.62 V, -40 C with res and cap low, 1.1629 V converted to 607 for 720.
+     - serious
+     - As L-1.
+     - the corner crossings (doc/crossings.rst); the levels bench has not been run there yet.
+
+Review of this landing's changes
+--------------------------------
+
+The changed parts (the low-threshold input device, the VBC branch, the CDAC logic PMOS, the az_loop and noise
+command benches, the bias of the block benches and the reworked column benches) were read by one reviewer who
+had no part in them and got only the specification and the changed design. It ran the block benches and
+decks of its own at the worst corners and read the column benches without running them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, result
+   * - RV-1
+     - The step post divided the code difference by the column step present at the sample. With a follower
+       of 175 uS the column is about 1% short of its step at the sample, so a column that captures 94.1% of
+       the settled step printed 95.0%.
+     - moderate
+     - The capture is taken as a share of the settled step, and the step at the sample is printed beside it.
+     - tests/test_post.py, a case whose step at the sample and settled step differ.
+   * - RV-2
+     - kT/C on VX and VR was referred to the input through the gain to PO. The charge sits on VX, where the
+       gain is the decision state's (10.16 against 11.81 at fast), so each term read 30.9 uV for 35.9 uV.
+     - minor
+     - Both terms are referred through the decision gain.
+     - tests/test_noise.py with unequal gains.
+   * - RV-3
+     - The pending list still held inl, noise, wake-up and power-down current, which the changes meet.
+     - minor
+     - The list was rewritten against the full run.
+     - the full run.
+
 Changes to the plan since the review
 ------------------------------------
 
-These changes were made while the blocks were designed and have not had a review of their own yet.
+These changes were made while the blocks were designed and have not had a review of their own yet, apart from
+those in the review of this landing's changes above.
 
 * The preamp load is a high-resistance poly resistor from VDDA to PO, not a PMOS current source. A current
   source gives far more than the gain of about 15 that the noise and swing budgets assume, and a diode-type load
@@ -109,5 +214,7 @@ These changes were made while the blocks were designed and have not had a review
   generated but no longer used by comparator_core.
 * The cascode does not limit PO's low swing. A bit trial pulls PO to about 55 mV at the fast corner.
 * The bridge node is reset through a low-threshold transmission gate rather than an NMOS alone.
+* The layout of comparator_core adds wiring capacitance to XT (4.5 fF), VX and VR (about 14 fF each), x1 and
+  x2 (12 to 14 fF). k at the fast corner falls from 0.65 to 0.55 and the offset there rises above its row.
 * The pixel's row switch is a 3.3 V PMOS, so ROW is active low. A fully-on 3.3 V NMOS has negative thermal noise in
   the kit's model, which would void the noise estimate.
