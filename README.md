@@ -105,7 +105,7 @@ taken on the next rising edge of CLK. After PD falls the controller waits two cl
 |---|---|---|
 | sf_load | cells/sf_load.spice | COL VBN VBNC VSS |
 | cdac | cells/cdac.spice, cells/cdac_switch.spice | COL VREFP VREFN VCM XT D9..D0 SAMPLE PHI1 VDDA VSS |
-| comparator_core | cells/comparator_core.spice | XT CMP VCM VBP VBC PHI1 PHI2 LCLK VDDA VSS |
+| comparator_core | cells/comparator_core.spice, drawn by layout/comparator_core.py | XT CMP VCM VBC PHI1 PHI2 LCLK VDDA VSS |
 | bias_gen | cells/bias_gen.spice | IREF PDA VBN VBNC VBP VBC VCM VDDA VSS |
 | controller | rtl/controller.sv | CLK RSTN PD CMP PDA SAMPLE PHI1 PHI2 LCLK D[9:0] DOUT[9:0] DRDY |
 | weir_column | cells/weir_column.spice | COL VREFP VREFN IREF PD CLK RSTN DOUT9..DOUT0 DRDY VDDA VDDD VSS |
@@ -114,6 +114,35 @@ The controller is synthesised by Yosys to sky130_fd_sc_hd (`make controller`), a
 the SPICE netlist that the column includes, so the logic runs in ngspice as the kit's cell transistors. Each
 device in cells/ carries its gm/ID and L from the tables that `make gmid` builds (python/weir/gmid.py). The pixel
 (bench/pixel.spice) is a bench model: a 3.3 V follower of 4 um by 0.5 um with a PMOS row switch (ROW active low).
+
+comparator_core is drawn by one gdstk script (`make layout` writes build/gds/comparator_core.gds, and
+`make picture` writes doc/comparator_core.png from it). signoff/core.toml checks its DRC in the kit's KLayout
+deck and in Magic, matches it against the schematic in netgen, extracts it with capacitance and holds C2 to its
+row, and signoff/weir.toml simulates that extraction in every column bench. The latch input pair is drawn in
+common centroid and C2 beside its dummy, with VX and VR wired alike.
+
+![comparator_core](doc/comparator_core.png)
+
+## Benches
+
+| row | deck | figure | script |
+|---|---|---|---|
+| convert_tt, convert, inl | bench/levels.spice | levels.code_error_max_lsb, levels.inl_max_lsb | python/weir/post.py levels |
+| step_capture | bench/step.spice | step.capture_pct | python/weir/post.py step |
+| offset | bench/offset.spice | offset.offset_lsb | |
+| noise | bench/noise.spice | noise.vn_uv | python/weir/noise.py (runs the deck) |
+| wakeup, wakeup_1us | bench/wake.spice | wake.wakeup_us | python/weir/post.py wake |
+| pd_current | bench/pd_current.spice | pd_current.ivdda_ua | |
+| power | bench/power.spice | power.p_uw | |
+| c1 | bench/cdac.spice | cdac.c1_ff | |
+| c2 (both configurations) | bench/c2.spice | c2.c2_ff | |
+| az_phase_margin | bench/az_loop.spice | az_loop.pm_deg | python/weir/azloop.py (runs the deck) |
+| reset_test | rtl/reset_tb.sv in Icarus | reset.unknown_outputs | |
+
+The whole-column decks share bench/harness.spice, which runs them in gear integration at reltol 1e-4 with KLU,
+and bench/replica.spice, which finds the floating-diffusion level for each column voltage on a replica of the
+follower, sink and bias. `make crossings` runs the block benches at the corners of bench/crossings.toml outside
+CI; doc/crossings.rst records the results.
 
 Design choices that differ from the first plan are in doc/design_review.rst, and each design failure met on
 the way is in doc/design_notes.rst.
