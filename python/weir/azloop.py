@@ -309,6 +309,21 @@ def read_netlist(path, depth=0):
     return "\n".join(lines)
 
 
+FAILURES = r"error|timestep too small|simulation\(s\) aborted|could not find a valid modelname"
+
+
+def run_ngspice(folder, name, outputs, failures=FAILURES):
+    """Runs NAME.spice in folder after removing its old outputs, and fails on any error in NAME.log."""
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    done = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    failed = re.search(rf"(?im)^.*({failures}).*$", log)
+    if done.returncode or failed:
+        raise RuntimeError(f"ngspice failed (exit {done.returncode}): {failed[0].strip() if failed else f'see {name}.log'}")
+
+
 def simulate(template, folder, header, netlist):
     reference = SCHEMATIC.read_text()
     broken, gates = break_gate(read_netlist(netlist), reference)
@@ -316,14 +331,7 @@ def simulate(template, folder, header, netlist):
     title, *body = Path(template).read_text().splitlines()
     deck = [title, f'.include "{header}"', f'.include "{netlist}"', ".include comparator_core_broken.spice", *body]
     (folder / "az_loop.spice").write_text("\n".join(deck) + "\n")
-    for name in ("az_voltage.txt", "az_current.txt"):
-        (folder / name).unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", "az_loop.spice"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "az_loop.log").write_text(log)
-    failed = re.search(r"(?im)^.*(error|timestep too small|simulation\(s\) aborted|could not find a valid modelname).*$", log)
-    if done.returncode or failed:
-        raise RuntimeError(f"ngspice failed (exit {done.returncode}): {failed[0].strip() if failed else 'see az_loop.log'}")
+    run_ngspice(folder, "az_loop", ("az_voltage.txt", "az_current.txt"))
     return gates, read_table(folder / "az_voltage.txt"), read_table(folder / "az_current.txt")
 
 

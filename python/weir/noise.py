@@ -10,7 +10,6 @@ env PYTHONPATH=python python3 -m weir.noise bench/noise.spice
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -359,14 +358,8 @@ def write_deck(template, folder, header, netlist, inputs):
 
 
 def simulate(folder):
-    for name in OUTPUTS:
-        (folder / name).unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", "noise.spice"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "noise.log").write_text(log)
-    failed = re.search(r"(?im)^.*(error|failed|timestep too small|simulation\(s\) aborted|could not find a valid modelname).*$", log)
-    if done.returncode or failed:
-        raise RuntimeError(f"ngspice failed (exit {done.returncode}): {failed[0].strip() if failed else 'see noise.log'}")
+    # a failed measure voids the estimate, so it counts as a failure here
+    azloop.run_ngspice(folder, "noise", OUTPUTS, azloop.FAILURES + "|failed")
 
 
 def report(figures, sampled, decision, temp_c):
