@@ -175,8 +175,9 @@ Column at the fast corner
 First conversion after wake-up
    At the fast corner the first conversion after power-down release comes out 2 LSB above the steady code
    while the column voltage it samples is already settled, and so does the second, so the wake-up figure there
-   is 2.93 us and not 0.93 us. With the VBC branch at 10 uA only the first conversion was off. The cause is not
-   found yet.
+   is 2.93 us and not 0.93 us. The same deck in gear at reltol 1e-4 gave four equal codes, so the integration
+   was the cause (see the first entry). The rebuilt wake bench gives 0.954 us at the fast and slow corners on
+   the schematic, with every conversion after the first on the steady code.
 
 Comparator core layout
 ----------------------
