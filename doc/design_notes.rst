@@ -177,7 +177,7 @@ First conversion after wake-up
    while the column voltage it samples is already settled, and so does the second, so the wake-up figure there
    is 2.93 us and not 0.93 us. The same deck in gear at reltol 1e-4 gave four equal codes, so the integration
    was the cause (see the first entry). The rebuilt wake bench gives 0.954 us at the fast and slow corners on
-   the schematic, with every conversion after the first on the steady code.
+   the schematic, where every conversion after release gives the steady code.
 
 Comparator core layout
 ----------------------
