@@ -27,8 +27,8 @@ SIZES = {
     "xdr1": ("lvt", 8, 0.15, 2),
     "xdr2": ("nfet", 4, 0.25, 4),
     "xl1": ("nfet", 2, 0.15, 1),
-    "xl2": ("nfet", 4, 0.5, 2),
-    "xl3": ("nfet", 4, 0.5, 2),
+    "xl2": ("lvt", 4, 0.5, 2),
+    "xl3": ("lvt", 4, 0.5, 2),
     "xl4": ("nfet", 1, 0.15, 1),
     "xl5": ("nfet", 1, 0.15, 1),
     "xl6": ("pfet", 1, 0.15, 1),
@@ -247,10 +247,12 @@ def mos(name, x0, rail):
 
 def pair(x0):
     """xl2 and xl3 in common centroid: xl2 on the outer fingers, xl3 on the inner two, sources shared"""
-    _, w, l, nf = SIZES["xl2"]
+    kind, w, l, nf = SIZES["xl2"]
     finger = w / nf
     pitch = l + SD_PAIR
     xc = [x0 + 0.3 + index * pitch for index in range(5)]
+    if kind == "lvt":
+        box(LVTN, xc[0] + SD_PAIR / 2 - 0.18, -0.18, xc[-1] - SD_PAIR / 2 + 0.18, finger + 0.18)
     columns = ["p1", "tail", "p2", "tail", "p1"]
     gates = [NETS["xl2"][1], NETS["xl3"][1], NETS["xl3"][1], NETS["xl2"][1]]
     box(DIFF, xc[0] - 0.25, 0, xc[-1] + 0.25, finger)
