@@ -37,7 +37,7 @@ xs4 XT PHI1B XT VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 p
 .ends comparator_autozero
 
 .subckt comparator_sample PO VX VCM PHI2 VSS
-xc2 VX PO sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+xc2 VX PO sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
 xs5 VX PHI2 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * switch, l 0.15: passes vcm at ss, 1.62 v, -40 c
 .ends comparator_sample

@@ -27,9 +27,9 @@ X23 po xautozero_phi1d xautozero_AZM VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 
 X24 xautozero_AZM PHI1 XT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 X25 xautozero_AZM xautozero_phi1e VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 X26 XT xautozero_phi1b XT VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-X27 vx po sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+X27 vx po sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
 X28 vx PHI2 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-X29 vr podummy sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+X29 vr podummy sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
 X30 vr PHI2 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 X31 VDDA podummy VSS sky130_fd_pr__res_high_po_0p35 l=47
 X32 podummy VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
