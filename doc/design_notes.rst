@@ -38,7 +38,9 @@ Wrong codes from the default integration
    On the circuit of the first landing's failed rerun (CDAC logic PMOS at 0.25 um, VBC at 10 uA), levels at
    the slow corner converted 1.27143 V to 892 for 859 with the old setting, the D5 trial kept as in that
    rerun, and 859 with the new one, every level within 0.1 LSB (runs of 2026-12-24 on commit 809c375,
-   standard-threshold preamp input). TIGHT_RESULT
+   standard-threshold preamp input). The levels deck at the fast corner gave the same eight codes (26 to
+   999) at reltol 1e-5 as at 1e-4, in 1.8 times the CPU time (2544 s against 1408 s, commit fe747c4,
+   schematic).
 
 Whole-column run time
    A controller-only transient of 3 us at a 0.1 ns step took 12 minutes. Of a 0.5 us run, 77 s went to
@@ -208,12 +210,20 @@ PHI1 pedestal of the extracted core
    With the dummy switch at 1 um the pedestal moved PO at the sample 0.21 V below its autozero level at
    the fast corner, the preamp's gain there fell, and the offset bench at fast read 2.72 LSB without
    mismatch (1.12 on the schematic), with 4 of 20 mismatch runs finding no trip inside the bench's 4 mV
-   window. With the dummy at 0.6 um PO sits within 30 mV of its autozero level at every corner and the
+   window. With the dummy at 0.6 um PO sits within 30 mV of its autozero level at tt, slow and fast, and the
    nominal offset at fast is 1.12 LSB (runs of 2026-12-24, extracted core).
+
+Latch that did not regenerate at the slow corner
+   The first full run on the extracted core converted the first judged level at the slow corner to 1023 for
+   25, and the step bench's first plain frame to 512. VCM sits at 0.73 V there after release, so VX and VR
+   start near the threshold of a standard NMOS at -40 C, and with the layout's 12 to 14 fF on x1 and x2 the
+   latch had not resolved 30 ns after LCLK rose (x2 at 1.1 V with 0.5 V between VX and VR). The latch input
+   pair is now low-threshold at the same size. Both nodes then reach the rails within the half clock, and
+   the offset bench's decision near the trip point at slow fell from 11.9 to 5.2 ns.
 
 Offset at the fast corner on the extracted core
    With the 0.6 um dummy, 20 mismatch runs at the fast corner give a mean of 1.44 LSB and a sigma of
-   1.09 LSB, so the bound is 4.71 LSB against 4. On the extracted core k is 0.55 at fast (0.65 on the
+   1.09 LSB, so the bound is 4.71 LSB against 4. With the low-threshold latch pair it is 4.59 LSB. On the extracted core k is 0.55 at fast (0.65 on the
    schematic), because XT carries 4.5 fF more, and VX and VR carry 59 fF against 45 fF on the schematic
    (noise bench, tt), so the latch's own offset is divided by less. The remedy is in the layout: a compact
    latch beside C2 and shorter XT, VX and VR wiring. The row stays open.
