@@ -213,6 +213,11 @@ PHI1 pedestal of the extracted core
    window. With the dummy at 0.6 um PO sits within 30 mV of its autozero level at tt, slow and fast, and the
    nominal offset at fast is 1.12 LSB (runs of 2026-12-24, extracted core).
 
+C2 at the edge of its row
+   Drawn at 4.3 um, C2 read 49.96 fF on the extracted core at the slow corner against its limit of 50 fF:
+   2.23 fF/um2 of MIM on the cap-high corner, 2.1 fF between PO and VX and 1.7 fF between the top plate's
+   metal4 and the bottom plate. C2 and its dummy are now 4.2 um square, 47.89 fF there.
+
 Latch that did not regenerate at the slow corner
    The first full run on the extracted core converted the first judged level at the slow corner to 1023 for
    25, and the step bench's first plain frame to 512. VCM sits at 0.73 V there after release, so VX and VR
