@@ -54,15 +54,17 @@ The pixel's own follower noise is not in the noise figure and is printed apart b
 
 ## Use
 
-Two commands do all the set-up on a machine with the tools below. The first builds the gm/ID tables and the
-controller netlist and converts eight DC levels on the whole column at the typical corner, printing the codes.
+Two commands do all the set-up on a machine with the tools below. The first builds the gm/ID tables, the
+controller netlist and the layout of comparator_core, and converts eight DC levels on the whole column at the
+typical corner, printing the codes.
 The second runs the tests: the Python cases, then `signoff run` on every configuration in signoff/.
 
     make convert
     make check
 
-The project needs ngspice, Yosys (with read_slang), Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and
-pytest (installed by `make deps`), and `signoff`, the sign-off command of this machine. `signoff run` ends with
+The project needs ngspice, Yosys (with read_slang), Icarus Verilog, Magic, Netgen, KLayout, the SKY130 kit under
+`$PDK_ROOT`, Python 3 with numpy, pytest and gdstk (installed by `make deps`), and `signoff`, the sign-off command
+of this machine. `signoff run` ends with
 one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed
 in signoff/pending, which `make check` prints first.
 
