@@ -228,7 +228,8 @@ Latch that did not regenerate at the slow corner
 
 Offset at the fast corner on the extracted core
    With the 0.6 um dummy, 20 mismatch runs at the fast corner give a mean of 1.44 LSB and a sigma of
-   1.09 LSB, so the bound is 4.71 LSB against 4. With the low-threshold latch pair it is 4.59 LSB. On the extracted core k is 0.55 at fast (0.65 on the
+   1.09 LSB, so the bound is 4.71 LSB against 4. With the low-threshold latch pair it is 4.59 LSB, and with C2
+   at 4.2 um the full run gives 5.32 LSB (mean 1.15, sigma 1.39). On the extracted core k is 0.55 at fast (0.65 on the
    schematic), because XT carries 4.5 fF more, and VX and VR carry 59 fF against 45 fF on the schematic
    (noise bench, tt), so the latch's own offset is divided by less. The remedy is in the layout: a compact
    latch beside C2 and shorter XT, VX and VR wiring. The row stays open.

@@ -24,29 +24,36 @@ pixel (bench) --COL (1 pF)--+--[sf_load]           VREFP VREFN (bench)
 
 ## Results
 
-Every figure below is from the schematic: all blocks as transistors with estimated wire loads, the controller as
-the kit's cell transistors. No block is drawn yet, so no figure comes from an extracted layout, and the model is
-not built. Full run: `signoff run signoff/weir.toml` on 2026-12-23 at commit f349d9e, whose
-blocks are the ones in this tree; .ci/run repeats it on every landing.
+comparator_core is drawn and extracted with its wiring capacitance, and every column figure below simulates that
+extraction. The other blocks are schematics with estimated wire loads and the controller runs as the kit's cell
+transistors. The model is not built. Full run: `.ci/run` in a fresh clone on 2026-12-24 at commit dedbb2d, whose
+circuits, benches and layout are those of this tree (`signoff run` on signoff/core.toml and signoff/weir.toml).
 
-| row | limit | result | worst corner | run | status |
-|---|---|---|---|---|---|
-| convert_tt, code error at tt | at most 5.5 LSB | 0.93 LSB | tt | full run | met |
-| convert, code error | at most 5.5 LSB | 1.98 LSB | fast | full run | met |
-| inl, distance from the best-fit line | at most 1.5 LSB | 1.62 LSB | fast | full run | missed, pending |
-| step_capture | at least 95% | 98.2% | slow | full run | met |
-| offset, abs(mean) + 3 sigma of 20 | at most 4 LSB | 3.09 LSB | slow | full run | met |
-| noise at 105 C (an estimate from .noise) | at most 300 uV rms | 393.9 uV | fast | full run | missed, pending |
-| wakeup | at most 2 us | 2.93 us | fast | full run | missed, pending |
-| pd_current | at most 2 uA | 2.44 uA | fast | full run | missed, pending |
-| power | at most 200 uW | 137.9 uW | tt | full run | met |
-| c1 | at most 64 fF | 59.8 fF | slow | full run | met |
-| c2 | at most 50 fF | 44.7 fF | slow | full run | met |
-| az_phase_margin | at least 60 deg | 64.2 deg | slow | full run | met |
-| reset_test, unknown outputs | 0 | 0 | tt | `signoff sim signoff/weir.toml reset`, 2026-12-23 | met |
-| model_match, logic_bench, flow rows | | not built | | | pending |
-| wakeup_1us (stretch) | at most 1 us | 2.93 us | fast | full run | printed, missed |
-| model_sndr (stretch) | at least 56 dB | not built | | | printed |
+| row | limit | result | worst corner | status |
+|---|---|---|---|---|
+| convert_tt, code error at tt | at most 5.5 LSB | 0.10 LSB | tt | met |
+| convert, code error | at most 5.5 LSB | 1.10 LSB | fast | met |
+| inl, distance from the best-fit line | at most 1.5 LSB | 0.00 LSB | every corner | met |
+| step_capture | at least 95% | 97.66% | slow | met |
+| offset, abs(mean) + 3 sigma of 20 | at most 4 LSB | 5.32 LSB (2.70 at tt, 2.36 at slow) | fast | missed, pending |
+| noise at 105 C (an estimate from .noise) | at most 300 uV rms | 219.7 uV | fast | met |
+| wakeup | at most 2 us | 0.954 us | every corner | met |
+| pd_current | at most 2 uA | 0.99 uA | fast | met |
+| power | at most 200 uW | 156.6 uW | tt | met |
+| c1 | at most 64 fF | 59.8 fF | slow | met |
+| c2, in the column and on the drawn core alone | at most 50 fF | 47.9 fF | slow | met |
+| az_phase_margin | at least 60 deg | 72.1 deg | slow | met |
+| reset_test, unknown outputs | 0 | 0 | tt | met |
+| DRC, LVS and extraction of comparator_core | clean, matched | clean, matched, 3367 um2 | | met |
+| model_match, logic_bench, flow rows | | not built | | pending |
+| wakeup_1us (stretch) | at most 1 us | 0.954 us | every corner | printed, met |
+| model_sndr (stretch) | at least 56 dB | not built | | printed |
+
+Both planted circuit faults are caught in that run: the PHI1 switch drawn long and standard-threshold fails
+az_phase_margin, and the dummy C2 drawn narrow fails LVS of the core. The step bench reads 103.5% at the fast
+corner, where the stepped conversions come out about 0.7 LSB above the plain ones plus the step; the cause is not
+separated yet. VX leaves the rails during the bit trials (0.196 to 1.654 V at slow, 0.392 to 1.834 V at tt), which
+is listed as open. The crossings of the specification's ranges are in doc/crossings.rst.
 
 The follower transconductance gm + gmb is an input condition of the column: at least 175 uS at 20 uA (the bench
 pixel gives 214 to 316 uS over COL 0.6 to 1.4 V at every corner, so the column time constant is at most 6 ns).
@@ -152,9 +159,13 @@ the way is in doc/design_notes.rst.
 ## CI
 
 .ci/run installs the Python packages, checks that the tools are present and calls `make check`, printing the
-time of each step. The controller is 127 cells and 1,616 transistors (printed by `make controller`).
-A whole-column run costs about 80 s to expand and parse the kit's device subcircuits and about 100 s of analysis
-for each microsecond of simulated time. In the full run the levels bench (8 conversions in 8.75 us) took 18.3 minutes at the
-slow corner, 16.0 at tt and 14.2 at fast, with eight runs sharing the cores, so one conversion at the slow corner
-costs about 1.9 minutes. signoff runs the benches in parallel, and the full
-run took 35 minutes on 8 cores.
+time of each step. The controller is 127 cells and 1,616 transistors (printed by `make controller`). In the full
+run above `make check` took 2501 s (41.7 minutes) on 8 cores, of which the core's configuration took seconds.
+The benches' single-threaded runs added up to 254 minutes of wall time: levels 67.5, step 74.7, wake 49.4,
+offset 50.3 (60 runs), power 9.3 and the block benches under 4. That is over the 150 CPU minutes that a 2-core
+machine would need to stay within CI's 120 minutes, and it is listed as open.
+
+A whole-column run spends about 7 s parsing, 4 s finding the floating-diffusion levels on the replica (92 s
+before, when the search swept the whole deck) and about 115 s of analysis for each microsecond of simulated
+time at the fast corner. The levels and wake decks step at 4 ns at most, which kept every code of both at the
+fast corner against 1 ns, and the step deck keeps 1 ns because 4 ns moved its sampled step by 0.1 mV.
