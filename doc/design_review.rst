@@ -121,7 +121,7 @@ the waveform tables of its full run. Each case below was repaired, and its cover
      - Every column transient runs in gear at reltol 1e-4 with KLU.
      - levels at slow on one circuit (commit 809c375, schematic): 892 for 859 with the old setting, 859 with
        the new one. levels at fast (fe747c4, schematic): inl 0.065 LSB. The first landing's break at slow was
-       the same artefact (design notes).
+       the same artefact (design notes). Full run at dedbb2d, extracted core: inl 0.000 LSB at every corner.
    * - L-2
      - The first judged conversion of levels and step came 0.84 us after PDA fell, inside the wake-up.
      - moderate
@@ -133,14 +133,16 @@ the waveform tables of its full run. Each case below was repaired, and its cover
      - serious
      - The bench starts from the power-down state, converts ideal code 464.0, and takes the steady code from
        the last three conversions, which must agree within 0.5 LSB.
-     - wake: 0.954 us at fast and slow (schematic); the same with the release 1 us later.
+     - wake: 0.954 us at fast and slow (schematic); the same with the release 1 us later. Full run at dedbb2d,
+       extracted core: 0.954 us at every corner.
    * - L-4
      - The step pedestals sat on the MSB carry, and the step was divided by the column 120 ns later.
      - serious
      - Pedestals at ideal codes 450.2 to 450.95, each pair inside codes 448 to 479, spacing checked. The step
        at the sample and the settled step are taken against the plain frame. The 0.5 mV drift was the PHI1
        kick of the plain frame's column, not a drift.
-     - step (schematic): 19.87 mV at the sample and 20.00 mV settled at fast, 19.99 and 20.00 at slow.
+     - step (schematic): 19.87 mV at the sample and 20.00 mV settled at fast, 19.99 and 20.00 at slow. Full run
+       at dedbb2d, extracted core: step_capture 97.66% at slow, 98.63% at tt and 103.52% at fast.
    * - L-5
      - offset, az_loop and c2 took VCM and VBC from ideal sources.
      - serious
@@ -152,14 +154,15 @@ the waveform tables of its full run. Each case below was repaired, and its cover
      - moderate
      - None yet. A clamp on PO or a reset level for VX from a replica of the autozero level changes the plan
        and waits for its review.
-     - step (schematic): VX 0.120 to 1.817 V at slow and 0.461 to 2.202 V at fast. Open in signoff/pending.
+     - step (schematic): VX 0.120 to 1.817 V at slow and 0.461 to 2.202 V at fast. Full run at dedbb2d,
+       extracted core: 0.196 to 1.654 V at slow and 0.392 to 1.834 V at tt. Open in signoff/pending.
    * - L-7
      - Without any bias term the noise was still 360 uV, mostly flicker of the preamp's input device.
      - serious
      - VBC at 10 uA behind a MOS capacitor, and a low-threshold input device of the same size, whose flicker
        at 1 MHz is a quarter of the standard device's.
      - noise at 105 C: 394 to 340 uV with VBC (809c375), 212 to 247 uV with the input device (fe747c4), 186 to
-       217 uV on the extracted core.
+       217 uV on the extracted core, and 188.6 to 219.7 uV in the full run at dedbb2d.
    * - L-8
      - At ss, 1.62 V, -40 C with res and cap low, 1.1629 V converted to 607 for 720.
      - serious
