@@ -50,7 +50,7 @@ check: all test
 	@cat signoff/pending
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-CROSSING_BENCHES := cdac c2 az_loop offset noise pd_current levels
+CROSSING_BENCHES := cdac c2 az_loop offset noise pd_current vx_swing levels
 
 # the crossings take the benches of the column without its locked limits, corners and faults
 crossings: all

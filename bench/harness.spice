@@ -4,8 +4,8 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include pixel.spice
 
-* gear at reltol 1e-4: trapezoidal integration at 1e-3 flipped a flip-flop's slave latch as cmp fell
-.options klu method=gear reltol=1e-4
+* gear, not trapezoidal integration, which at reltol 1e-3 flipped a flip-flop's slave latch as cmp fell
+.options klu method=gear
 
 * supplies and bench references
 vdda vdda_s 0 {vdd}

@@ -1,5 +1,10 @@
 levels: eight dc levels across the input range on the whole column
 .include harness.spice
+
+* reltol 3e-4 gave the codes of 1e-4 at fast in 0.67 of the time. 1e-3 lost four clocks of a frame at
+* fast_hot_low, where 3e-4 and 1e-4 converted every level.
+.options reltol=3e-4
+
 .include replica.spice
 
 vpd pd 0 0
@@ -29,11 +34,11 @@ end
 let p[0] = 0
 alter @vfd[pwl] = p
 
-save v(col) v(xcol.phi2) v(drdy) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+save v(col) v(xcol.phi2) v(xcol.xcomp.vx) v(drdy) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 * a 4 ns step limit kept every code of levels at fast against 1 ns, in 10% less time
 tran 1n 9.72u 0 4n
 set wr_singlescale
 set wr_vecnames
-wrdata levels.txt v(col) v(xcol.phi2) v(drdy) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+wrdata levels.txt v(col) v(xcol.phi2) v(xcol.xcomp.vx) v(drdy) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 .endc
 .end

@@ -62,7 +62,8 @@ cw_lclk lclk 0 10f
 .control
 set num_threads=1
 save v(col) v(xt) v(xcomp.po) v(cmp) v(lclk) v(vcm) v(vbc)
-tran 100p 2.7u
+* a 1 ns step limit gave the offsets of 100 ps at fast over three mismatch samples, 2.9 times faster
+tran 100p 2.7u 0 1n
 
 * trip point
 meas tran vsampled find v(col) at=531.25n

@@ -1,6 +1,9 @@
 power: three conversions at a mid-range level, every supply and reference and the column current
 .include harness.spice
 
+* reltol 3e-4, as levels
+.options reltol=3e-4
+
 vpd pd 0 0
 vfd fd_s 0 2.0
 

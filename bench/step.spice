@@ -1,5 +1,10 @@
 step: a 20 mv column step 2 ns after phi1 falls, at four pedestals a quarter lsb apart
 .include harness.spice
+
+* reltol 3e-4 gave the capture of 1e-4 at fast (103.52%). At 1e-3 one pedestal, a quarter lsb from its
+* transition, moved by a code.
+.options reltol=3e-4
+
 .include replica.spice
 
 vpd pd 0 0

@@ -1,5 +1,9 @@
 wake: power-down from c13 of the first frame, released between clock edges, then six conversions
 .include harness.spice
+
+* reltol 3e-4, as levels
+.options reltol=3e-4
+
 .include replica.spice
 
 * pd rises in c13 of frame 0, whose drdy must be withheld, and falls 15 ns after a rising clock edge

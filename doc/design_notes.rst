@@ -49,6 +49,19 @@ Whole-column run time
    10 us. The controller's trial pointer is decoded from the phase count rather than held in ten more
    flip-flops.
 
+Bench time over the budget
+   The full run at dedbb2d spent 254 single-threaded minutes in its benches, over the 150 that a 2-core
+   machine needs. The levels deck at reltol 3e-4 instead of 1e-4 gave the same eight codes at fast (26 to 999)
+   in 11.8 minutes against 17.5 (runs side by side on commit 6d3d529, extracted core). At 1e-3 it took 8.2
+   minutes with the same codes at fast, and at slow 10.6 against 20.8, but at the crossing fast_hot_low (ff,
+   1.62 V, 105 C, res and cap low) one frame lost four clocks and converted 0.62 V to 255, where 1e-4 and 3e-4
+   converted every level. The column decks now run at 3e-4. The step deck at 3e-4 read 103.52% at fast, the
+   full run's figure at 1e-4, in 13.3 minutes. At 1e-3 it read 104.49%, with plain conversions of 450, 451,
+   452 and 451 for pedestals that rise by a quarter LSB each, because by construction one pedestal lies within
+   an eighth of an LSB of a code transition. The offset deck with a 1 ns step limit instead of the 100 ps that
+   its print step set gave the same offsets over three mismatch samples at fast (-0.80, -0.48 and 2.72 LSB) in
+   43 s against 124 s, side by side. The harness sets gear and KLU, and each deck sets its own reltol.
+
 Source-follower load and bias generator
 ---------------------------------------
 
@@ -170,6 +183,22 @@ Latch hysteresis
 Uneven kickback
    With the dummy C2 on VSS, the latch's kickback moved VX and VR unequally and gave -6 mV of offset. The dummy
    now sits on a copy of PO's load.
+
+VX above VDDA
+   After the sample VX = VCM + a (PO - PO(t2)), with a about 0.8. A full-scale trial drives PO from about
+   0.03 V to VDDA plus the latch's kickback, and a column that still moves after PHI1 opens shifts PO(t2) by up
+   to 0.3 V. bench/vx_swing.spice runs the core on its CDAC and bias_gen through a full-scale trial either way,
+   after a DC sample and after a 20 mV step either way. On the extracted core VX reaches 1.969 V at tt,
+   1.721 V at slow and 2.177 V at fast, and 2.362 V at the crossing fast_passives_high, while its low end stays
+   at 0.06 V or more (2026-12-24, commit 6d3d529 with the vx_swing deck). Two remedies failed. A common mode of
+   3/7 VDDA for the comparator alone (VCMC from a poly divider, the CDAC's bridge left on VDDA/2) kept the
+   full-scale trial inside the rails at tt, slow and fast, but a step still took VX to 2.18 V at
+   fast_passives_high and to -0.05 V at slow, and at slow the latch decided from 0.69 V in 12.5 ns at 1 LSB,
+   so that levels there converted 0.94571 V to 411 for 442. A PMOS from PO to VSS with its gate on VCM, which
+   clamps PO near VCM + |VTP|, still let VX reach 1.853 V at slow and -0.126 V below VSS on the schematic. No
+   fixed common mode serves both step directions, so PO's swing itself must shrink. The next remedy to try is
+   a clamp on both sides of PO, referred to a replica of the autozero level. It changes the drawn core and is
+   not built, so the case stays open.
 
 Column at the fast corner
 -------------------------

@@ -152,10 +152,12 @@ the waveform tables of its full run. Each case below was repaired, and its cover
    * - L-6
      - VX follows PO's whole swing through C2 and leaves the rails.
      - moderate
-     - None yet. A clamp on PO or a reset level for VX from a replica of the autozero level changes the plan
-       and waits for its review.
+     - None that holds. A common mode of 3/7 VDDA for the comparator was reviewed (RV-4 to RV-9 below) and
+       dropped, and a PMOS clamp from PO to VSS with its gate on VCM fell short on the schematic (design
+       notes). A clamp on both sides of PO, referred to a replica of the autozero level, is next.
      - step (schematic): VX 0.120 to 1.817 V at slow and 0.461 to 2.202 V at fast. Full run at dedbb2d,
-       extracted core: 0.196 to 1.654 V at slow and 0.392 to 1.834 V at tt. Open in signoff/pending.
+       extracted core: 0.196 to 1.654 V at slow and 0.392 to 1.834 V at tt. vx_swing on the extracted core
+       (2026-12-24): 1.969 V at tt, 1.721 V at slow, 2.177 V at fast. Open in signoff/pending.
    * - L-7
      - Without any bias term the noise was still 360 uV, mostly flicker of the preamp's input device.
      - serious
@@ -204,6 +206,70 @@ decks of its own at the worst corners and read the column benches without runnin
      - minor
      - The list was rewritten against the full run.
      - the full run.
+
+Review of a comparator common mode below VDDA/2
+-----------------------------------------------
+
+VX = VCM + a (PO - PO(t2)) with a about 0.8, and PO swings from about 0.03 V to VDDA plus the latch's kickback
+in a full-scale trial while PO(t2) sits near the autozero level (0.57 V at fast, 0.66 V at tt, 0.75 V at slow).
+With VCM at VDDA/2 a full-scale trial takes VX to 2.03 V at the fast corner (VDDA 1.98 V). The change put
+forward a second output of bias_gen, VCMC at 3/7 of VDDA from seven equal poly units switched off in
+power-down, on comparator_core's VCM pin, with the CDAC's bridge left on VDDA/2. One reviewer who had no part
+in it got the specification and the changed design, and ran the comparator core on its CDAC and bias_gen at
+the worst corners with probe decks of its own (2026-12-24, extracted core, nominal devices). The change was
+then run in the column and dropped, because the latch does not decide in time from 0.69 V at the slow corner
+(RV-8). bench/vx_swing.spice now prints VX over a full-scale trial with and without a 20 mV step, and the
+repair stays open in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, result
+   * - RV-4
+     - A column step of +20 mV 2 ns after PHI1 falls puts PO(t2) 0.3 V under the autozero level, and a
+       full-scale trial then takes VX to 2.182 V at fast_passives_high (VDDA 1.98 V), 2.066 V at
+       slow_cold_high and 1.992 V at fast, with VCMC in place. The latch input gate sees more than its
+       rating.
+     - high
+     - None taken. A smaller a (more capacitance on VX and VR) divides the latch offset by less, and the
+       offset row is already missed at fast, so the remaining remedy is a clamp on PO.
+     - the reviewer's step probe at each corner; bench/vx_swing.spice on the design without VCMC in the full
+       run.
+   * - RV-5
+     - The two step directions together need 2.017 V of room at fast_passives_high, more than VDDA. Slow
+       needs VCMC of at least 0.747 V and fast at most 0.830 V, so no fixed ratio of VDDA serves.
+     - high
+     - As RV-4.
+     - arithmetic on the reviewer's step probes at slow, fast and fast_passives_high.
+   * - RV-6
+     - A step of -20 mV and a full-scale trial upward take VX to -0.054 V at slow with VCMC, where the open
+       PHI2 switch sees 54 mV of gate drive.
+     - moderate
+     - As RV-4.
+     - the reviewer's step probe at slow.
+   * - RV-7
+     - Without a step, VX reaches 1.9815 V at fast_passives_high with VCMC, 1.5 mV above VDDA.
+     - moderate
+     - As RV-4.
+     - the reviewer's full-scale probe at fast_passives_high.
+   * - RV-8
+     - With VCMC the latch's input common mode at slow is 0.67 V. It decides in 12.5 and 10.2 ns at +1 and -1
+       LSB against 4.3 and 3.4 ns on VDDA/2. In the column, levels at slow converted 0.94571 V to 411 for
+       442 and the wake bench's first conversion after release read 512, so wakeup rose from 0.954 to
+       1.704 us.
+     - high
+     - The change was dropped.
+     - the reviewer's latch probes at slow; levels and wake at slow in the column with VCMC (2026-12-24).
+   * - RV-9
+     - Comments on the divider's resistance and on the latch's common mode did not match the run.
+     - minor
+     - Moot, since the change was dropped.
+     - read.
 
 Changes to the plan since the review
 ------------------------------------

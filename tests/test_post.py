@@ -54,6 +54,16 @@ def test_levels_discard_the_settling_frame():
         post.judged(points, 3)
 
 
+def test_levels_take_vx_over_judged_frames_only():
+    data = table("three_frames.txt")
+    time = data["time"]
+    local = time % 1e-6
+    data["xcomp.vx"] = np.where(time < 1e-6, 2.1, np.where(local < 0.45e-6, 0.4, 1.5))
+    data["xcomp.vx"][(time > 1.5e-6) & (time < 1.55e-6)] = -0.1
+    points = post.judged(codes.conversions(data, 1.8), 2)
+    assert post.vx_range(data, 1.8, points) == pytest.approx((-0.1, 1.5))
+
+
 @pytest.mark.parametrize("name", ["step_pairs.txt", "step_pairs_reversed.txt"])
 def test_step_capture_divides_by_the_settled_step(name):
     figures = post.step_figures(table(name), 1.8)

@@ -53,17 +53,34 @@ def judged(points, count):
     return points[SETTLING:]
 
 
+def vx_range(table, vdd, points):
+    """Lowest and highest VX over the SAR cycles of the judged frames, PHI2 falling to PHI2 rising."""
+    time = table["time"]
+    rising = codes.crossings(time, table["phi2"], vdd / 2, rising=True)
+    windows = []
+    for point in points:
+        ends = rising[rising > point["sample_s"]]
+        if ends.size == 0:
+            raise ValueError(f"phi2 never rose after the sample at {point['sample_s'] * 1e6:.3f} us")
+        windows.append((point["sample_s"], ends[0]))
+    return codes.extremes(time, table["xcomp.vx"], windows)
+
+
 def levels_figures(table, vdd):
     points = judged(codes.conversions(table, vdd), 8)
     for point in points:
         print(f"level {point['vin']:.5f} V, sample at {point['sample_s'] * 1e6:.3f} us: code {point['code']}")
-    return {"code_error_max_lsb": codes.code_error_max(points), "inl_max_lsb": codes.inl_max(points)}
+    vx_min, vx_max = vx_range(table, vdd, points)
+    return {"code_error_max_lsb": codes.code_error_max(points), "inl_max_lsb": codes.inl_max(points),
+            "vx_min_v": vx_min, "vx_max_v": vx_max}
 
 
 def levels():
     figures = levels_figures(column("levels"), supply())
     print(f"code_error_max_lsb = {figures['code_error_max_lsb']:.3f}")
     print(f"inl_max_lsb = {figures['inl_max_lsb']:.3f}")
+    print(f"vx_min_v = {figures['vx_min_v']:.3f}")
+    print(f"vx_max_v = {figures['vx_max_v']:.3f}")
 
 
 def step_edge(table, vdd, sample):
@@ -133,15 +150,7 @@ def step_figures(table, vdd):
     present = np.mean([pair["present"] for pair in pairs])
     settled = np.mean([pair["settled"] for pair in pairs])
 
-    # vx over the sar cycles of judged frames, phi2 falling to phi2 rising
-    rising = codes.crossings(time, table["phi2"], vdd / 2, rising=True)
-    windows = []
-    for point in points:
-        ends = rising[rising > point["sample_s"]]
-        if ends.size == 0:
-            raise ValueError(f"phi2 never rose after the sample at {point['sample_s'] * 1e6:.3f} us")
-        windows.append((point["sample_s"], ends[0]))
-    vx_min, vx_max = codes.extremes(time, table["xcomp.vx"], windows)
+    vx_min, vx_max = vx_range(table, vdd, points)
 
     # the row takes the share of the settled step, so a column short of its step at the sample counts as lost
     return {"pairs": pairs, "capture_pct": difference * codes.LSB / settled * 100,

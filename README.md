@@ -147,9 +147,10 @@ common centroid and C2 beside its dummy, with VX and VR wired alike.
 | c2 (both configurations) | bench/c2.spice | c2.c2_ff | |
 | az_phase_margin | bench/az_loop.spice | az_loop.pm_deg | python/weir/azloop.py (runs the deck) |
 | reset_test | rtl/reset_tb.sv in Icarus | reset.unknown_outputs | |
+| none (VX swing, open) | bench/vx_swing.spice | vx_swing.vx_min_v, vx_swing.vx_max_v, vx_swing.margin_v | |
 
-The whole-column decks share bench/harness.spice, which runs them in gear integration at reltol 1e-4 with KLU,
-and bench/replica.spice, which finds the floating-diffusion level for each column voltage on a replica of the
+The whole-column decks share bench/harness.spice, which runs them in gear integration with KLU at the reltol
+that each deck sets (3e-4), and bench/replica.spice, which finds the floating-diffusion level for each column voltage on a replica of the
 follower, sink and bias. `make crossings` runs the block benches at the corners of bench/crossings.toml outside
 CI; doc/crossings.rst records the results.
 
