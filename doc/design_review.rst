@@ -238,8 +238,8 @@ repair stays open in signoff/pending.
      - high
      - None taken. A smaller a (more capacitance on VX and VR) divides the latch offset by less, and the
        offset row is already missed at fast, so the remaining remedy is a clamp on PO.
-     - the reviewer's step probe at each corner; bench/vx_swing.spice on the design without VCMC in the full
-       run.
+     - the reviewer's step probe at each corner; bench/vx_swing.spice on the extracted core without VCMC
+       (signoff sim, 2026-12-24): 1.969 V at tt, 1.721 V at slow, 2.177 V at fast.
    * - RV-5
      - The two step directions together need 2.017 V of room at fast_passives_high, more than VDDA. Slow
        needs VCMC of at least 0.747 V and fast at most 0.830 V, so no fixed ratio of VDDA serves.

@@ -26,7 +26,7 @@ pixel (bench) --COL (1 pF)--+--[sf_load]           VREFP VREFN (bench)
 
 comparator_core is drawn and extracted with its wiring capacitance, and every column figure below simulates that
 extraction. The other blocks are schematics with estimated wire loads and the controller runs as the kit's cell
-transistors. The model is not built. Full run: `.ci/run` in a fresh clone on 2026-12-24 at commit dedbb2d, whose
+transistors. The model is not built. Full run: `.ci/run` in a fresh clone on 2026-12-24 at commit 8230b6c, whose
 circuits, benches and layout are those of this tree (`signoff run` on signoff/core.toml and signoff/weir.toml).
 
 | row | limit | result | worst corner | status |
@@ -35,7 +35,7 @@ circuits, benches and layout are those of this tree (`signoff run` on signoff/co
 | convert, code error | at most 5.5 LSB | 1.10 LSB | fast | met |
 | inl, distance from the best-fit line | at most 1.5 LSB | 0.00 LSB | every corner | met |
 | step_capture | at least 95% | 97.66% | slow | met |
-| offset, abs(mean) + 3 sigma of 20 | at most 4 LSB | 5.32 LSB (2.70 at tt, 2.36 at slow) | fast | missed, pending |
+| offset, abs(mean) + 3 sigma of 20 | at most 4 LSB | 5.31 LSB (2.73 at tt, 2.36 at slow) | fast | missed, pending |
 | noise at 105 C (an estimate from .noise) | at most 300 uV rms | 219.7 uV | fast | met |
 | wakeup | at most 2 us | 0.954 us | every corner | met |
 | pd_current | at most 2 uA | 0.99 uA | fast | met |
@@ -52,8 +52,9 @@ circuits, benches and layout are those of this tree (`signoff run` on signoff/co
 Both planted circuit faults are caught in that run: the PHI1 switch drawn long and standard-threshold fails
 az_phase_margin, and the dummy C2 drawn narrow fails LVS of the core. The step bench reads 103.5% at the fast
 corner, where the stepped conversions come out about 0.7 LSB above the plain ones plus the step; the cause is not
-separated yet. VX leaves the rails during the bit trials (0.196 to 1.654 V at slow, 0.392 to 1.834 V at tt), which
-is listed as open. The crossings of the specification's ranges are in doc/crossings.rst.
+separated yet. VX leaves the rails during the bit trials, which is listed as open: the levels bench takes it to
+2.035 V at fast (VDDA 1.98 V), the step bench to 1.655 V at slow (1.62 V) and 1.835 V at tt (1.8 V), and
+vx_swing, a full-scale trial after a 20 mV step on the core alone, to 2.177 V at fast. The crossings of the specification's ranges are in doc/crossings.rst.
 
 The follower transconductance gm + gmb is an input condition of the column: at least 175 uS at 20 uA (the bench
 pixel gives 214 to 316 uS over COL 0.6 to 1.4 V at every corner, so the column time constant is at most 6 ns).
@@ -147,11 +148,11 @@ common centroid and C2 beside its dummy, with VX and VR wired alike.
 | c2 (both configurations) | bench/c2.spice | c2.c2_ff | |
 | az_phase_margin | bench/az_loop.spice | az_loop.pm_deg | python/weir/azloop.py (runs the deck) |
 | reset_test | rtl/reset_tb.sv in Icarus | reset.unknown_outputs | |
-| none (VX swing, open) | bench/vx_swing.spice | vx_swing.vx_min_v, vx_swing.vx_max_v, vx_swing.margin_v | |
+| none (VX swing, open) | bench/vx_swing.spice | vx_swing.vx_min_v, vx_swing.vx_max_v, vx_swing.margin_v | (`signoff sim` and `make crossings` only, since `signoff run` runs benches with rows) |
 
 The whole-column decks share bench/harness.spice, which runs them in gear integration with KLU at the reltol
 that each deck sets (3e-4), and bench/replica.spice, which finds the floating-diffusion level for each column voltage on a replica of the
-follower, sink and bias. `make crossings` runs the block benches at the corners of bench/crossings.toml outside
+follower, sink and bias. `make crossings` runs the block benches, levels and vx_swing at the corners of bench/crossings.toml outside
 CI; doc/crossings.rst records the results.
 
 Design choices that differ from the first plan are in doc/design_review.rst, and each design failure met on
@@ -161,12 +162,15 @@ the way is in doc/design_notes.rst.
 
 .ci/run installs the Python packages, checks that the tools are present and calls `make check`, printing the
 time of each step. The controller is 127 cells and 1,616 transistors (printed by `make controller`). In the full
-run above `make check` took 2501 s (41.7 minutes) on 8 cores, of which the core's configuration took seconds.
-The benches' single-threaded runs added up to 254 minutes of wall time: levels 67.5, step 74.7, wake 49.4,
-offset 50.3 (60 runs), power 9.3 and the block benches under 4. That is over the 150 CPU minutes that a 2-core
-machine would need to stay within CI's 120 minutes, and it is listed as open.
+run above `make check` took 1345 s (22.4 minutes) on 8 cores, against 2501 s at dedbb2d, and the core's
+configuration took seconds. The benches' single-threaded runs added up to 141 minutes of wall time by their
+files' times: step 45.6, levels 42.0, wake 30.3, offset 14.1 (60 runs), power 6.6 and the block benches under 3.
+At dedbb2d they were 67.5, 74.7, 49.4, 50.3 and 9.3. The column decks now run at reltol 3e-4 instead of 1e-4 and
+the offset deck at a 1 ns step limit instead of 100 ps, each shown not to move its figures (doc/design_notes.rst,
+Bench time over the budget). That is within the 150 CPU minutes that a 2-core machine needs to finish within
+CI's 120 minutes, but not the aim of 100.
 
 A whole-column run spends about 7 s parsing, 4 s finding the floating-diffusion levels on the replica (92 s
-before, when the search swept the whole deck) and about 115 s of analysis for each microsecond of simulated
-time at the fast corner. The levels and wake decks step at 4 ns at most, which kept every code of both at the
-fast corner against 1 ns, and the step deck keeps 1 ns because 4 ns moved its sampled step by 0.1 mV.
+before, when the search swept the whole deck), and the rest in the transient. The levels and wake decks step at
+4 ns at most, which kept every code of both at the fast corner against 1 ns, and the step deck keeps 1 ns because
+4 ns moved its sampled step by 0.1 mV.
