@@ -193,8 +193,9 @@ VX above VDDA
    at 0.06 V or more (2026-12-24, commit 6d3d529 with the vx_swing deck). Two remedies failed. A common mode of
    3/7 VDDA for the comparator alone (VCMC from a poly divider, the CDAC's bridge left on VDDA/2) kept the
    full-scale trial inside the rails at tt, slow and fast, but a step still took VX to 2.18 V at
-   fast_passives_high and to -0.05 V at slow, and at slow the latch decided from 0.69 V in 12.5 ns at 1 LSB,
-   so that levels there converted 0.94571 V to 411 for 442. A PMOS from PO to VSS with its gate on VCM, which
+   fast_passives_high and to -0.05 V at slow. At slow the latch decided from 0.69 V in 12.5 ns at 1 LSB, and
+   levels there converted 0.94571 V to 411 for 442; the latch is the likely cause, but the nodes inside that
+   decision were not read before the change was dropped. A PMOS from PO to VSS with its gate on VCM, which
    clamps PO near VCM + |VTP|, still let VX reach 1.853 V at slow and -0.126 V below VSS on the schematic. No
    fixed common mode serves both step directions, so PO's swing itself must shrink. The next remedy to try is
    a clamp on both sides of PO, referred to a replica of the autozero level. It changes the drawn core and is

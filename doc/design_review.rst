@@ -260,8 +260,8 @@ repair stays open in signoff/pending.
    * - RV-8
      - With VCMC the latch's input common mode at slow is 0.67 V. It decides in 12.5 and 10.2 ns at +1 and -1
        LSB against 4.3 and 3.4 ns on VDDA/2. In the column, levels at slow converted 0.94571 V to 411 for
-       442 and the wake bench's first conversion after release read 512, so wakeup rose from 0.954 to
-       1.704 us.
+       442 and the wake bench's first conversion after release read 512 with VCMC still at 0.66 V, so
+       wakeup rose from 0.954 to 1.704 us. The nodes inside the wrong decision of levels were not read.
      - high
      - The change was dropped.
      - the reviewer's latch probes at slow; levels and wake at slow in the column with VCMC (2026-12-24).
