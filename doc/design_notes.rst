@@ -197,9 +197,25 @@ VX above VDDA
    levels there converted 0.94571 V to 411 for 442; the latch is the likely cause, but the nodes inside that
    decision were not read before the change was dropped. A PMOS from PO to VSS with its gate on VCM, which
    clamps PO near VCM + |VTP|, still let VX reach 1.853 V at slow and -0.126 V below VSS on the schematic. No
-   fixed common mode serves both step directions, so PO's swing itself must shrink. The next remedy to try is
-   a clamp on both sides of PO, referred to a replica of the autozero level. It changes the drawn core and is
-   not built, so the case stays open.
+   fixed common mode serves both step directions, so PO's swing itself must shrink.
+
+   The third remedy kept VX inside the rails but moved the offset, so it was taken out again. A low-threshold
+   PMOS (w 2, l 0.35) from PO to VSS had its gate on VAZ, a MIM that a CMOS switch tied to PO while PHI2 was
+   high, so that PO stayed within one threshold of the level that C2 stores. A reference at the autozero level
+   would miss the 0.3 V by which a column step moves PO(t2), and an NMOS switch alone left VAZ at 0.88 V while
+   PO(t2) was 1.07 V at slow. The low side was left unclamped, because an NMOS from VDDA would have to feed
+   the input device when XT rises 0.3 V (24 to 48 uA of supply current in a probe). Drawn into the core (DRC
+   clean, LVS matched), vx_swing on the extracted core gave 0.22 to 1.42 V at tt, 0.08 to 1.40 V at slow,
+   0.33 to 1.44 V at fast and 1.69 V at most at the crossings. The offset over 20 samples, 2.36 and 5.31 LSB
+   at slow and fast without the clamp (full run at 8230b6c), became 4.27 and 6.94 LSB with a low-threshold
+   PMOS switch, an 11 fF hold capacitor and an NMOS on VBC under the clamp, and 3.67 and 5.92 LSB with the
+   first switch. The mean moved by about -1 LSB and sigma grew. In one sample at slow the latch decided with
+   VX 10 mV above VR, and removing the clamp or its PMOS switch moved that sample's offset by up to 1.6 LSB
+   either way, so the cause was not separated. With a 20 fF hold capacitor a falling step was captured at
+   92.77% at slow on the schematic, because the switch barely conducts with PO(t2) near 1 V and the
+   capacitor slows PO before t2. The case stays open after three attempts. The next step is to find how the
+   clamp reaches the latch's decision before it is built again (signoff sim runs of 2026-12-24). The clamp
+   is not in the tree.
 
 Column at the fast corner
 -------------------------

@@ -153,8 +153,8 @@ the waveform tables of its full run. Each case below was repaired, and its cover
      - VX follows PO's whole swing through C2 and leaves the rails.
      - moderate
      - None that holds. A common mode of 3/7 VDDA for the comparator was reviewed (RV-4 to RV-9 below) and
-       dropped, and a PMOS clamp from PO to VSS with its gate on VCM fell short on the schematic (design
-       notes). A clamp on both sides of PO, referred to a replica of the autozero level, is next.
+       dropped, a PMOS clamp from PO to VSS with its gate on VCM fell short on the schematic, and a clamp
+       referred to PO(t2) kept VX inside the rails but moved the offset (RV-10 to RV-14, design notes).
      - step (schematic): VX 0.120 to 1.817 V at slow and 0.461 to 2.202 V at fast. Full run at dedbb2d,
        extracted core: 0.196 to 1.654 V at slow and 0.392 to 1.834 V at tt. vx_swing on the extracted core
        (2026-12-24): 1.969 V at tt, 1.721 V at slow, 2.177 V at fast. Open in signoff/pending.
@@ -270,6 +270,63 @@ repair stays open in signoff/pending.
      - minor
      - Moot, since the change was dropped.
      - read.
+
+Review of a clamp on PO
+-----------------------
+
+The third remedy for VX above VDDA put a low-threshold PMOS from PO to VSS in comparator_core, its gate on
+VAZ, a 20 fF MIM that a CMOS switch (PHI2 and an inverted PHI2) tied to PO while PHI2 was high. One reviewer
+who had no part in it got the specification and the changed design and ran the core and the column on the
+schematic at the worst corners with decks of its own (2026-12-24). The findings were worked into a second
+sizing, which was drawn, extracted and run, and the change was then taken out because the offset moved
+(RV-14). The repair stays open in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, result
+   * - RV-10
+     - A falling 20 mV step at slow is captured at 92.77% with the clamp and 98.63% without it (codes 478 to
+       454 three times and 478 to 455). With PO(t2) between 0.85 and 1.07 V both switches barely conduct, so
+       the hold capacitor hangs on PO through a high resistance and PO is 10.0 mV short at t2 against 2.6 mV.
+       The step bench steps upward only.
+     - high
+     - A low-threshold PMOS switch (w 1, l 0.35) and an 11 fF capacitor left PO 4.2 mV short at t2 in a core
+       probe. bench/step_falling.spice now converts a falling step at four pedestals near code 478, with the
+       post script taking either sign.
+     - the reviewer's step runs at slow (schematic); tests/test_post.py with a falling case; step_falling at
+       slow without the clamp (signoff sim, extracted core, 2026-12-24): 97.66%, codes 477 or 478 to 452 or
+       453.
+   * - RV-11
+     - The clamp was not drawn when the review began, so LVS of the core would fail.
+     - high
+     - Drawn before any extracted run. DRC clean and LVS matched, and the layout script now refuses vias of
+       one net closer than 0.17 um on a track, which it had missed for the clamp.
+     - signoff run signoff/core.toml, SIGNOFF PASS with the clamp.
+   * - RV-12
+     - In power-down PHI2 stays high, so PO and VAZ sit at VDDA and the clamp leaks 1.01 uA at fast, taking
+       pd_current to 1.887 uA against the limit of 2.
+     - medium
+     - An NMOS on VBC under the clamp, off in power-down.
+     - pd_current at fast on the extracted core: 1.068 uA.
+   * - RV-13
+     - The clamp carries 23 to 56 nA at fast through the conversion, not the 9 nA of the note, because the
+       switch's charge drops VAZ by 10.5 mV.
+     - low
+     - Moot, since the change was taken out. The effect on VX was 0.2 mV.
+     - the reviewer's probe at fast.
+   * - RV-14
+     - Found after the review. On the extracted core the offset over 20 samples rose from 2.36 and 5.31 LSB
+       at slow and fast to 4.27 and 6.94 LSB with the second sizing, and to 3.67 and 5.92 LSB with the first
+       switch back, so the offset row would fail at slow.
+     - high
+     - The clamp was taken out. Its cause in the latch's decision was not separated.
+     - offset at slow and fast, 20 samples, signoff sim on the extracted core (2026-12-24).
 
 Changes to the plan since the review
 ------------------------------------

@@ -424,7 +424,7 @@ def draw():
 
 
 def check_stubs():
-    """met2 risers of different nets keep 0.14 um apart"""
+    """met2 risers of different nets keep 0.14 um apart, and vias of one net on its track 0.17 um"""
     def shapes(x, y_pin, y_track, pad):
         return [(x - 0.1, min(y_pin, y_track), x + 0.1, max(y_pin, y_track)),
                 (x - pad, y_pin - pad, x + pad, y_pin + pad), (x - 0.16, y_track - 0.16, x + 0.16, y_track + 0.16)]
@@ -436,6 +436,10 @@ def check_stubs():
                     gap = max(b[0] - a[2], a[0] - b[2], b[1] - a[3], a[1] - b[3])
                     if gap < 0.14 and (net != other or gap > 0):
                         sys.exit(f"met2 risers of {net} and {other} too close at x = {one[0]:.2f}, {two[0]:.2f}")
+
+            # risers of one net that meet on their track keep their vias apart
+            if net == other and one[2] == two[2] and 0 < abs(one[0] - two[0]) < 0.32:
+                sys.exit(f"vias of {net} too close on its track at x = {one[0]:.2f}, {two[0]:.2f}")
 
 
 if __name__ == "__main__":

@@ -77,7 +77,16 @@ def test_step_capture_divides_by_the_settled_step(name):
     assert [pair["delay"] / NS for pair in figures["pairs"]] == pytest.approx([2.55] * 4, abs=1e-6)
 
 
-@pytest.mark.parametrize("name", ["step_pairs.txt", "step_pairs_reversed.txt"])
+def test_step_down_gives_the_same_capture():
+    # codes 478, 478, 477 and 477 fall by 26, 26, 25 and 26 on a column that steps down
+    figures = post.step_figures(table("step_pairs_falling.txt"), 1.8)
+    settled = 19.9 - 0.4 * (120 - STEP_DELAY) / 100
+    assert figures["capture_pct"] == pytest.approx(102.981, abs=0.01)
+    assert figures["step_settled_mv"] == pytest.approx(-settled, abs=1e-3)
+    assert figures["step_present_mv"] == pytest.approx(-np.mean([present(tau) for tau in STEP_TAUS]), abs=1e-3)
+
+
+@pytest.mark.parametrize("name", ["step_pairs.txt", "step_pairs_reversed.txt", "step_pairs_falling.txt"])
 def test_step_picks_the_slowest_column_and_vx_of_judged_cycles(name):
     figures = post.step_figures(table(name), 1.8)
     slowest = -4.5 * math.log(1 - (1 - math.exp(-1)) * (1 - math.exp(-STEP_DELAY / 4.5)))

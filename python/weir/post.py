@@ -84,16 +84,17 @@ def levels():
 
 
 def step_edge(table, vdd, sample):
-    """Time of the fd step and of phi1 falling, each the only one in the 40 ns before a sample."""
+    """Time and sign of the fd step and time of phi1 falling, each the only one in the 40 ns before a sample."""
     time, fd = table["time"], table["fd_s"]
     start = sample - 40e-9
     window = (time > start) & (time < sample)
-    middle = 0.5 * (codes.value_at(time, fd, start) + codes.value_at(time, fd, sample))
-    edges = codes.crossings(time[window], fd[window], middle, rising=True)
+    before, after = codes.value_at(time, fd, start), codes.value_at(time, fd, sample)
+    sign = 1.0 if after > before else -1.0
+    edges = codes.crossings(time[window], fd[window], 0.5 * (before + after), rising=sign > 0)
     falls = codes.crossings(time[window], table["phi1"][window], vdd / 2, rising=False)
     if len(edges) != 1 or len(falls) != 1:
         raise ValueError(f"sample at {sample * 1e6:.3f} us: no single fd step and phi1 falling edge before it")
-    return edges[0], falls[0]
+    return edges[0], falls[0], sign
 
 
 def step_figures(table, vdd):
@@ -118,22 +119,23 @@ def step_figures(table, vdd):
         period = sample - low["sample_s"]
         if abs(period - FRAME) > 1e-9:
             raise ValueError(f"the stepped frame at {sample * 1e6:.3f} us does not follow its plain frame")
-        edge, fall = step_edge(table, vdd, sample)
+        edge, fall, sign = step_edge(table, vdd, sample)
         delay = edge - fall
         if delay < STEP_DELAY:
             raise ValueError(f"the step came {delay * 1e9:.2f} ns after phi1 fell, earlier than 2 ns")
         present = high["vin"] - low["vin"]
         late = edge + SETTLED_AFTER
         settled = codes.value_at(time, col, late) - codes.value_at(time, col, late - period)
-        if abs(settled - STEP) > 0.05 * STEP:
-            raise ValueError(f"settled column step is {settled * 1e3:.2f} mV, not 20 mV within 5%")
+        if abs(settled - sign * STEP) > 0.05 * STEP:
+            raise ValueError(f"settled column step is {settled * 1e3:.2f} mV, not {sign * STEP * 1e3:.0f} mV "
+                             f"within 5%")
 
         # column time constant from the fd edge to 1 - 1/e of the step present at the sample
         after = (time > edge) & (time <= sample)
         response = col[after] - np.interp(time[after] - period, time, col)
-        rise = codes.crossings(time[after], response, (1 - math.exp(-1)) * present, rising=True)
+        rise = codes.crossings(time[after], sign * response, (1 - math.exp(-1)) * sign * present, rising=True)
         if len(rise) == 0:
-            raise ValueError(f"sample at {sample * 1e6:.3f} us: the column never rose to 63% of its step")
+            raise ValueError(f"sample at {sample * 1e6:.3f} us: the column never reached 63% of its step")
 
         # the first bench took the step from the column 0.5 ns before the fd edge, still raised by phi1 falling
         kick = codes.value_at(time, col, edge - 0.5e-9) - low["vin"]

@@ -90,6 +90,8 @@ STEP_NAMES = ["col", "fd_s", "phi1", "phi2", "xcomp.vx", "drdy"] + [f"dout{bit}"
     ["xt", "xdac.bridge"]
 STEP_PEDESTAL = 0.952109375
 STEP_CODES = [(450, 476), (450, 476), (451, 476), (451, 477)]
+STEP_PEDESTAL_FALLING = 0.973203125
+STEP_CODES_FALLING = [(478, 452), (478, 452), (477, 452), (477, 451)]
 STEP_SIZE = 0.0199
 STEP_DRIFT = 0.0004
 STEP_TAUS = [3.5 * NS, 4.0 * NS, 4.5 * NS, 3.0 * NS]
@@ -100,14 +102,16 @@ TG_KICK = -0.004
 KICK_TAU = 5 * NS
 
 
-def step_table(taus, vx_low_frame, vx_high_frame):
+def step_table(taus, vx_low_frame, vx_high_frame, sign=1):
     """Settling frame 0, then plain and stepped frames of four pedestals.
 
     The column takes its step with time constant tau from the fd edge (2.6 ns after phi1 starts to fall),
     then drifts down by STEP_DRIFT over the 100 ns after the sample. In every frame phi1 falling kicks the column
     up by STEP_KICK and the tg opening down by TG_KICK, each decaying in 5 ns. VX dips to 0.3 V in one judged
-    frame and peaks at 1.6 V in another, and goes further outside the judged sar cycles.
+    frame and peaks at 1.6 V in another, and goes further outside the judged sar cycles. With sign -1 the step
+    and the drift go the other way, from higher pedestals.
     """
+    pedestal, step_codes = (STEP_PEDESTAL, STEP_CODES) if sign > 0 else (STEP_PEDESTAL_FALLING, STEP_CODES_FALLING)
     waves = Waves({name: 0.0 for name in STEP_NAMES} | {"phi1": VDD, "phi2": VDD, "xcomp.vx": 0.99,
                                                         "fd_s": 1.9, "xt": 1.2, "xdac.bridge": 0.99})
     fine = []
@@ -117,7 +121,7 @@ def step_table(taus, vx_low_frame, vx_high_frame):
         start = 0.75 * US + index * US
         pair = max(index - 1, 0) // 2
         stepped = index > 0 and index % 2 == 0
-        codes = STEP_CODES[pair]
+        codes = step_codes[pair]
         frame(waves, start, codes[1] if stepped else codes[0])
         sample = start + 4.5 * CLOCK + 0.45 * NS
         fall = start + 4 * CLOCK + 0.45 * NS
@@ -148,18 +152,18 @@ def step_table(taus, vx_low_frame, vx_high_frame):
 
         if stepped:
             edge = fall + 2.45 * NS
-            waves.edge("fd_s", edge, 1.9 + 0.0235, width=0.2 * NS)
+            waves.edge("fd_s", edge, 1.9 + sign * 0.0235, width=0.2 * NS)
             waves.edge("fd_s", edge + 300 * NS, 1.9, width=1 * NS)
             steps.append((edge + 0.1 * NS, sample, taus[pair]))
             fine += [edge + 0.1 * NS + np.arange(0, 30, 0.2) * NS, sample + np.array([100, 300, 301, 321]) * NS]
 
     def column(time):
         pair = np.clip(np.searchsorted([step[0] + 301 * NS for step in steps], time, side="right"), 0, 3)
-        level = STEP_PEDESTAL + pair * LSB / 4
+        level = pedestal + pair * LSB / 4
         for middle, sample, tau in steps:
             lasting = (time >= middle) & (time < middle + 301 * NS)
-            drift = STEP_DRIFT * np.clip((time - sample) / (100 * NS), 0, 1)
-            rise = STEP_SIZE * (1 - np.exp(-np.maximum(time - middle, 0) / tau))
+            drift = sign * STEP_DRIFT * np.clip((time - sample) / (100 * NS), 0, 1)
+            rise = sign * STEP_SIZE * (1 - np.exp(-np.maximum(time - middle, 0) / tau))
             level = level + np.where(lasting, rise - drift, 0.0)
         for when, size in kicks:
             level = level + np.where(time >= when, size * np.exp(-np.maximum(time - when, 0) / KICK_TAU), 0.0)
@@ -232,6 +236,7 @@ def main():
     names = ["time"] + [vector(name) for name in STEP_NAMES]
     write_short("step_pairs.txt", step_table(STEP_TAUS, 3, 6), names)
     write_short("step_pairs_reversed.txt", step_table(STEP_TAUS[::-1], 6, 3), names)
+    write_short("step_pairs_falling.txt", step_table(STEP_TAUS, 3, 6, sign=-1), names)
     names = ["time"] + [vector(name) for name in WAKE_NAMES]
     write_short("wake_release.txt", wake_table([464, 467, 465, 464, 464, 464]), names)
     write_short("wake_below.txt", wake_table([461, 463, 465, 464, 464, 464]), names)

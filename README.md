@@ -139,6 +139,7 @@ common centroid and C2 beside its dummy, with VX and VR wired alike.
 |---|---|---|---|
 | convert_tt, convert, inl | bench/levels.spice | levels.code_error_max_lsb, levels.inl_max_lsb | python/weir/post.py levels |
 | step_capture | bench/step.spice | step.capture_pct | python/weir/post.py step |
+| none (the step downward) | bench/step_falling.spice | step_falling.capture_pct | python/weir/post.py step (`signoff sim` only) |
 | offset | bench/offset.spice | offset.offset_lsb | |
 | noise | bench/noise.spice | noise.vn_uv | python/weir/noise.py (runs the deck) |
 | wakeup, wakeup_1us | bench/wake.spice | wake.wakeup_us | python/weir/post.py wake |
@@ -150,7 +151,7 @@ common centroid and C2 beside its dummy, with VX and VR wired alike.
 | reset_test | rtl/reset_tb.sv in Icarus | reset.unknown_outputs | |
 | none (VX swing, open) | bench/vx_swing.spice | vx_swing.vx_min_v, vx_swing.vx_max_v, vx_swing.margin_v | (`signoff sim` and `make crossings` only, since `signoff run` runs benches with rows) |
 
-The whole-column decks share bench/harness.spice, which runs them in gear integration with KLU at the reltol
+The two step decks set their pedestals and the sign of the step and share bench/step_frames.spice. The whole-column decks share bench/harness.spice, which runs them in gear integration with KLU at the reltol
 that each deck sets (3e-4), and bench/replica.spice, which finds the floating-diffusion level for each column voltage on a replica of the
 follower, sink and bias. `make crossings` runs the block benches, levels and vx_swing at the corners of bench/crossings.toml outside
 CI; doc/crossings.rst records the results.
