@@ -26,7 +26,8 @@ pixel (bench) --COL (1 pF)--+--[sf_load]           VREFP VREFN (bench)
 
 comparator_core is drawn and extracted with its wiring capacitance, and every column figure below simulates that
 extraction. The other blocks are schematics with estimated wire loads and the controller runs as the kit's cell
-transistors. The model is not built. Full run: `.ci/run` in a fresh clone on 2026-12-24 at commit 8230b6c, whose
+transistors. The model is not built. Full run: `.ci/run` in a fresh clone on 2026-12-24 at commit 1e4267c, which gave the figures of the run at
+8230b6c exactly and whose
 circuits, benches and layout are those of this tree (`signoff run` on signoff/core.toml and signoff/weir.toml).
 
 | row | limit | result | worst corner | status |
@@ -163,8 +164,8 @@ the way is in doc/design_notes.rst.
 
 .ci/run installs the Python packages, checks that the tools are present and calls `make check`, printing the
 time of each step. The controller is 127 cells and 1,616 transistors (printed by `make controller`). In the full
-run above `make check` took 1345 s (22.4 minutes) on 8 cores, against 2501 s at dedbb2d, and the core's
-configuration took seconds. The benches' single-threaded runs added up to 141 minutes of wall time by their
+run above `make check` took 1250 s (20.8 minutes) on 8 cores, against 1345 s at 8230b6c and 2501 s at dedbb2d,
+and the core's configuration took seconds. At 8230b6c the benches' single-threaded runs added up to 141 minutes of wall time by their
 files' times: step 45.6, levels 42.0, wake 30.3, offset 14.1 (60 runs), power 6.6 and the block benches under 3.
 At dedbb2d they were 67.5, 74.7, 49.4, 50.3 and 9.3. The column decks now run at reltol 3e-4 instead of 1e-4 and
 the offset deck at a 1 ns step limit instead of 100 ps, each shown not to move its figures (doc/design_notes.rst,
