@@ -204,14 +204,17 @@ VX above VDDA
    high, so that PO stayed within one threshold of the level that C2 stores. A reference at the autozero level
    would miss the 0.3 V by which a column step moves PO(t2), and an NMOS switch alone left VAZ at 0.88 V while
    PO(t2) was 1.07 V at slow. The low side was left unclamped, because an NMOS from VDDA would have to feed
-   the input device when XT rises 0.3 V (24 to 48 uA of supply current in a probe). Drawn into the core (DRC
+   the input device when XT rises 0.3 V (24 to 48 uA of supply current in a probe on the schematic at slow). Drawn into the core (DRC
    clean, LVS matched), vx_swing on the extracted core gave 0.22 to 1.42 V at tt, 0.08 to 1.40 V at slow,
-   0.33 to 1.44 V at fast and 1.69 V at most at the crossings. The offset over 20 samples, 2.36 and 5.31 LSB
-   at slow and fast without the clamp (full run at 8230b6c), became 4.27 and 6.94 LSB with a low-threshold
+   0.33 to 1.44 V at fast and 1.69 V at most at the crossings. The offset over 20 samples on the extracted
+   core, 2.36 and 5.31 LSB at slow and fast without the clamp (full run at 8230b6c), became 4.27 and 6.94 LSB with a low-threshold
    PMOS switch, an 11 fF hold capacitor and an NMOS on VBC under the clamp, and 3.67 and 5.92 LSB with the
    first switch. The mean moved by about -1 LSB and sigma grew. In one sample at slow the latch decided with
    VX 10 mV above VR, and removing the clamp or its PMOS switch moved that sample's offset by up to 1.6 LSB
-   either way, so the cause was not separated. With a 20 fF hold capacitor a falling step was captured at
+   either way, so the cause was not separated. With the first sizing levels on the extracted core converted
+   levels 1 to 4 and 8 one code lower at slow (inl 0.75 LSB against 0.00), consistent with a shift of the
+   offset by about half an LSB on levels that sit near half a code, but the nodes inside those decisions were
+   not read. With a 20 fF hold capacitor a falling step was captured at
    92.77% at slow on the schematic, because the switch barely conducts with PO(t2) near 1 V and the
    capacitor slows PO before t2. The case stays open after three attempts. The next step is to find how the
    clamp reaches the latch's decision before it is built again (signoff sim runs of 2026-12-24). The clamp
@@ -271,6 +274,11 @@ Latch that did not regenerate at the slow corner
    latch had not resolved 30 ns after LCLK rose (x2 at 1.1 V with 0.5 V between VX and VR). The latch input
    pair is now low-threshold at the same size. Both nodes then reach the rails within the half clock, and
    the offset bench's decision near the trip point at slow fell from 11.9 to 5.2 ns.
+
+Vias of one net too close on a track
+   Drawing the clamp of the third VX remedy put a resistor pin 0.2 um from a riser of the same net (PO), and
+   KLayout's DRC found via.2. The script checked risers of different nets only. It now refuses vias of one
+   net closer than 0.17 um on a track, and the clamp's hold capacitor and the resistors were moved clear.
 
 Offset at the fast corner on the extracted core
    With the 0.6 um dummy, 20 mismatch runs at the fast corner give a mean of 1.44 LSB and a sigma of

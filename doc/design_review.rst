@@ -307,7 +307,7 @@ sizing, which was drawn, extracted and run, and the change was then taken out be
      - high
      - Drawn before any extracted run. DRC clean and LVS matched, and the layout script now refuses vias of
        one net closer than 0.17 um on a track, which it had missed for the clamp.
-     - signoff run signoff/core.toml, SIGNOFF PASS with the clamp.
+     - signoff run signoff/core.toml with the clamp (2026-12-24): SIGNOFF PASS.
    * - RV-12
      - In power-down PHI2 stays high, so PO and VAZ sit at VDDA and the clamp leaks 1.01 uA at fast, taking
        pd_current to 1.887 uA against the limit of 2.
@@ -319,7 +319,7 @@ sizing, which was drawn, extracted and run, and the change was then taken out be
        switch's charge drops VAZ by 10.5 mV.
      - low
      - Moot, since the change was taken out. The effect on VX was 0.2 mV.
-     - the reviewer's probe at fast.
+     - the reviewer's probe at fast (schematic).
    * - RV-14
      - Found after the review. On the extracted core the offset over 20 samples rose from 2.36 and 5.31 LSB
        at slow and fast to 4.27 and 6.94 LSB with the second sizing, and to 3.67 and 5.92 LSB with the first

@@ -165,9 +165,10 @@ the way is in doc/design_notes.rst.
 .ci/run installs the Python packages, checks that the tools are present and calls `make check`, printing the
 time of each step. The controller is 127 cells and 1,616 transistors (printed by `make controller`). In the full
 run above `make check` took 1250 s (20.8 minutes) on 8 cores, against 1345 s at 8230b6c and 2501 s at dedbb2d,
-and the core's configuration took seconds. At 8230b6c the benches' single-threaded runs added up to 141 minutes of wall time by their
-files' times: step 45.6, levels 42.0, wake 30.3, offset 14.1 (60 runs), power 6.6 and the block benches under 3.
-At dedbb2d they were 67.5, 74.7, 49.4, 50.3 and 9.3. The column decks now run at reltol 3e-4 instead of 1e-4 and
+and the core's configuration took seconds. In that run the benches' single-threaded runs, faults included, added
+up to 131.9 minutes of wall time by the times of the files in each run folder: step 45.3, levels 39.5, wake 29.6,
+offset 9.9 (60 runs), power 5.7 and the block benches under 2. At 8230b6c they were 141 minutes (45.6, 42.0,
+30.3, 14.1 and 6.6), and at dedbb2d 67.5, 74.7, 49.4, 50.3 and 9.3. The column decks now run at reltol 3e-4 instead of 1e-4 and
 the offset deck at a 1 ns step limit instead of 100 ps, each shown not to move its figures (doc/design_notes.rst,
 Bench time over the budget). That is within the 150 CPU minutes that a 2-core machine needs to finish within
 CI's 120 minutes, but not the aim of 100.
