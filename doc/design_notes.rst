@@ -288,3 +288,31 @@ Offset at the fast corner on the extracted core
    (noise bench, tt), so the latch's own offset is divided by less. The remedy is in the layout: a compact
    latch beside C2 and shorter XT, VX and VR wiring. The row stays open.
 
+
+Column model
+------------
+
+Weights under a mismatch draw
+   The first bit-weight deck (bench/model_cdac.spice) drove SAMPLE through a pair of resistors and took the
+   total capacitance with SAMPLE high and every bottom plate on COL. Under a mismatch sample at tt and 105 C
+   its first operating point needed true gmin stepping, and the total it gave moved by 0.07% with the
+   solver's options while every single-bit response stayed the same, which is 0.35 LSB on the MSB weight.
+   SAMPLE is now tied low, the total is taken with every plate on VREFN (code zero, VREFN driven), so that
+   the weights and the total see one switch state, and the top plate and bridge node get 1 GOhm dc paths,
+   far above their 0.8 MOhm reactance at 1 MHz. The operating point then converges at once.
+
+Column deck under a mismatch draw
+   The column time-constant deck (bench/model_column.spice) needed true gmin stepping for its operating
+   point under six of eight mismatch samples at tt and 105 C, with the CDAC tracking the column. Without the
+   CDAC or the pixel it converged. With KLU it converges at once in every sample.
+
+Run time of the column deck
+   The column deck took 27 s of a 50 s model run, 21 s of it in a 250 ns transient at a 20 ps step.
+   At 0.1 ns, with a dc search of 0.05 V steps in place of 0.01 V, it gave 6.5289 ns against 6.5286 ns in a
+   third of the time (tt, 105 C, one mismatch sample).
+
+Preamp time constant taken with PHI2 open
+   The first core deck took the preamp's time constant from a column step with PHI2 open, 3.13 ns at tt,
+   where the noise bench's pole gives 4.27 ns with PHI2 closed and C2 on VCM. The sample between PHI1 and
+   PHI2 falling settles with the slower one. The deck now steps the column once with PHI2 open and once
+   after PHI2 closes again, and the model uses each in its own phase.

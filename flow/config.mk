@@ -1,0 +1,31 @@
+export DESIGN_NAME = controller
+export PLATFORM = sky130hd
+
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+
+export VERILOG_FILES = $(FLOW_DIR)/../rtl/controller.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(FLOW_DIR)/controller.sdc
+
+# the post-cts hook reads the sdc again, when SDC_FILE is already unset
+export CONTROLLER_SDC = $(FLOW_DIR)/controller.sdc
+
+# corners
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# floorplan
+export CORE_UTILIZATION = 30
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 4
+export PLACE_DENSITY = 0.55
+
+# timing repair
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+export TNS_END_PERCENT = 100
+
+# port delays follow the built tree, so timing is repaired after the sdc is read again
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl

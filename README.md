@@ -71,9 +71,9 @@ The second runs the tests: the Python cases, then `signoff run` on every configu
     make convert
     make check
 
-The project needs ngspice, Yosys (with read_slang), Icarus Verilog, Magic, Netgen, KLayout, the SKY130 kit under
-`$PDK_ROOT`, Python 3 with numpy, pytest and gdstk (installed by `make deps`), and `signoff`, the sign-off command
-of this machine. `signoff run` ends with
+The project needs ngspice, Yosys (with read_slang), Icarus Verilog, Verilator, Magic, Netgen, KLayout,
+OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, pytest, gdstk
+and matplotlib (installed by `make deps`), and `signoff`, the sign-off command of this machine. `signoff run` ends with
 one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed
 in signoff/pending, which `make check` prints first.
 
@@ -150,6 +150,10 @@ common centroid and C2 beside its dummy, with VX and VR wired alike.
 | c2 (both configurations) | bench/c2.spice | c2.c2_ff | |
 | az_phase_margin | bench/az_loop.spice | az_loop.pm_deg | python/weir/azloop.py (runs the deck) |
 | reset_test | rtl/reset_tb.sv in Icarus | reset.unknown_outputs | |
+| model_match | bench/model_cdac.spice, bench/model_core.spice, bench/model_column.spice, bench/levels.spice | model.match_max_lsb | python/weir/model.py match (runs the decks and the model) |
+| model_sndr (stretch) | bench/model_cdac.spice, bench/model_column.spice, bench/noise.spice | model_sndr.sndr_db | python/weir/model.py sndr |
+| logic_bench | rtl/logic_tb.sv in Verilator | logic.failures | |
+| flow rows | flow/config.mk, flow/controller.sdc | flow.router_violations, flow.derate_pct, flow.*_slack_*_ns | flow/run.py (runs the stock flow and OpenSTA) |
 | none (VX swing, open) | bench/vx_swing.spice | vx_swing.vx_min_v, vx_swing.vx_max_v, vx_swing.margin_v | (`signoff sim` and `make crossings` only, since `signoff run` runs benches with rows) |
 
 The two step decks set their pedestals and the sign of the step and share bench/step_frames.spice. The whole-column decks share bench/harness.spice, which runs them in gear integration with KLU at the reltol
