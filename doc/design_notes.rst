@@ -316,3 +316,13 @@ Preamp time constant taken with PHI2 open
    where the noise bench's pole gives 4.27 ns with PHI2 closed and C2 on VCM. The sample between PHI1 and
    PHI2 falling settles with the slower one. The deck now steps the column once with PHI2 open and once
    after PHI2 closes again, and the model uses each in its own phase.
+
+Controller
+----------
+
+Controller wider than the column
+   The first flow placed the controller by utilisation, 30% in a square, which gave a die 77 um on a side
+   (5920.68 um2 of core, 192 cells), four times the column's 20 um pitch. With the die fixed at 20 by 240 um,
+   the platform's power grid stopped with PDN-0185: its met4 straps at a 27 um pitch leave no strap inside a
+   16 um core. flow/pdn.tcl keeps the platform's grid with met4 straps of 1.6 um at an 8 um pitch. The flow
+   then routes without violations (197 cells, 3658.51 um2 of core, 20.00 by 240.00 um).

@@ -15,10 +15,10 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# floorplan
-export CORE_UTILIZATION = 30
-export CORE_ASPECT_RATIO = 1
-export CORE_MARGIN = 4
+# floorplan: a 20 um column pitch, height free; the platform's met4 pitch of 27 um does not fit it
+export DIE_AREA = 0 0 20 240
+export CORE_AREA = 2 2 18 238
+export PDN_TCL = $(FLOW_DIR)/pdn.tcl
 export PLACE_DENSITY = 0.55
 
 # timing repair

@@ -175,6 +175,8 @@ def main():
         print(f"hold_slack_{corner}_ns = {slacks[f'hold_slack_{corner}_ns']:.4f}")
     print(f"cells = {size['cells']:g}")
     print(f"core_area_um2 = {size['core_area_um2']:.2f}")
+    print(f"die_width_um = {size['die_width_um']:.2f}")
+    print(f"die_height_um = {size['die_height_um']:.2f}")
 
 
 if __name__ == "__main__":

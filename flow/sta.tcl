@@ -24,12 +24,15 @@ write_sdc -no_timestamp $out/applied_$corner.sdc
 set block [ord::get_db_block]
 set microns [$block getDbUnitsPerMicron]
 set core [$block getCoreArea]
+set die [$block getDieArea]
 set cells 0
 foreach inst [$block getInsts] {
     if {[[$inst getMaster] getType] eq "CORE"} { incr cells }
 }
 set stream [open $out/size_$corner.txt w]
 puts $stream "cells = $cells"
+puts $stream "die_width_um = [format %.2f [expr {double([$die dx]) / $microns}]]"
+puts $stream "die_height_um = [format %.2f [expr {double([$die dy]) / $microns}]]"
 puts $stream "core_area_um2 = [format %.2f [expr {double([$core dx]) * [$core dy] / $microns / $microns}]]"
 close $stream
 

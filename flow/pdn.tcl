@@ -1,0 +1,13 @@
+# the platform's grid with its met4 straps at a pitch that fits a 20 um column
+add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {VPWR} -power
+add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {VPB}
+add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {VGND} -ground
+add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {VNB}
+global_connect
+set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
+define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {met5}
+add_pdn_stripe -grid {grid} -layer {met1} -width {0.48} -pitch {5.44} -offset {0} -followpins
+add_pdn_stripe -grid {grid} -layer {met4} -width {1.600} -pitch {8.000} -offset {2.000}
+add_pdn_stripe -grid {grid} -layer {met5} -width {1.600} -pitch {27.200} -offset {13.600}
+add_pdn_connect -grid {grid} -layers {met1 met4}
+add_pdn_connect -grid {grid} -layers {met4 met5}
