@@ -62,6 +62,16 @@ Bench time over the budget
    its print step set gave the same offsets over three mismatch samples at fast (-0.80, -0.48 and 2.72 LSB) in
    43 s against 124 s, side by side. The harness sets gear and KLU, and each deck sets its own reltol.
 
+Bench time with the model's own levels
+   The full run at b9fc1ba spent 190.9 single-threaded minutes in its benches by the times of their run
+   folders (step 48.1, levels 41.4, model 38.7, wake 31.7, offset 16.0, power 6.9), over the 180 of the
+   budget; at 8ff30a3 the same benches took 406 minutes on a slower machine. The step deck with a 2 ns step
+   limit instead of the 1 ns that its print step set kept every code and the capture at tt, slow and fast
+   (99.61, 97.66 and 103.52%), moved the column step at the sample by at most 0.026 mV and took 19% fewer time
+   points; the power deck with a 4 ns limit gave 156.42 uW against 156.55 uW at tt with 29% fewer (signoff sim
+   on b9fc1ba with the decks changed, extracted core). Both decks now run at those limits. Putting the long
+   benches first in signoff/weir.toml did not change the order in which signoff started them.
+
 Source-follower load and bias generator
 ---------------------------------------
 
