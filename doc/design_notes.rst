@@ -70,7 +70,14 @@ Bench time with the model's own levels
    (99.61, 97.66 and 103.52%), moved the column step at the sample by at most 0.026 mV and took 19% fewer time
    points; the power deck with a 4 ns limit gave 156.42 uW against 156.55 uW at tt with 29% fewer (signoff sim
    on b9fc1ba with the decks changed, extracted core). Both decks now run at those limits. Putting the long
-   benches first in signoff/weir.toml did not change the order in which signoff started them.
+   benches first in signoff/weir.toml did not change the order in which signoff started them. The full run
+   at 563a113 then took 201.9 minutes by its run folders and 200.7 CPU minutes for the whole of .ci/run: the
+   time of a run moves by tens of percent from one run to the next on this machine, more than the two limits
+   saved. A truncation tolerance (trtol) of 14 instead of 7 in the harness cut the time points of levels,
+   step and wake by 21 to 23% and kept the codes of levels at tt, slow and fast, but moved a stepped code at
+   tt (capture 100.59% against 99.61%) and at fast (104.49% against 103.52%) and a code of the wake bench's
+   second frame at fast (465 against 464), so it is not used (signoff sim on 563a113 with the harness
+   changed, extracted core). The row ci_time of signoff/pending holds the figure.
 
 Source-follower load and bias generator
 ---------------------------------------
@@ -206,7 +213,7 @@ VX above VDDA
    fast_passives_high and to -0.05 V at slow. At slow the latch decided from 0.69 V in 12.5 ns at 1 LSB, and
    levels there converted 0.94571 V to 411 for 442; the latch is the likely cause, but the nodes inside that
    decision were not read before the change was dropped. A PMOS from PO to VSS with its gate on VCM, which
-   clamps PO near VCM + |VTP|, still let VX reach 1.853 V at slow and -0.126 V below VSS on the schematic. No
+   clamps PO near VCM + abs(VTP), still let VX reach 1.853 V at slow and -0.126 V below VSS on the schematic. No
    fixed common mode serves both step directions, so PO's swing itself must shrink.
 
    The third remedy kept VX inside the rails but moved the offset, so it was taken out again. A low-threshold

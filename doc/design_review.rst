@@ -328,6 +328,75 @@ sizing, which was drawn, extracted and run, and the change was then taken out be
      - The clamp was taken out. Its cause in the latch's decision was not separated.
      - offset at slow and fast, 20 samples, signoff sim on the extracted core (2026-12-24).
 
+Review of the column model
+--------------------------
+
+The model (rtl/weir_model.sv), its parameter benches (python/weir/model.py with bench/model_cdac.spice,
+bench/model_core.spice and bench/model_column.spice), the controller's bench in Verilator and the msb-unit
+fault were read by one reviewer who had no part in them and got only the specification and the changed
+design. It read them and ran the model at tt with the fault applied to a copy. The tests and runs in the
+last column were made after the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, result
+   * - M-1
+     - A trip point or a drift of the wrong sign in the core deck's search gives a model whose codes differ
+       from the transistors' by one code near the trip, which model_match may not show when the levels fall
+       away from it.
+     - high
+     - The search is tested on made-up decisions of a known trip and drift of either sign, and a drift of
+       the wrong sign must miss.
+     - tests/test_model.py (test_search_finds_a_known_trip_and_drift, test_search_with_the_drift_of_the_wrong_sign_misses,
+       test_drift_of_xt_refers_to_the_input_with_its_sign): pass. model_match in the full run at 563a113: 0 LSB at tt, slow and fast.
+   * - M-2
+     - The model bench runs its own transistor levels, so the benches' time grows by about a third of
+       levels and the 180 CPU minutes of the budget may be passed.
+     - medium
+     - The long benches were put first in signoff/weir.toml, which did not change the order in which signoff
+       starts them (the order of the rows in the locked limits). The time of each bench is read from its run
+       folders, and the row ci_time of signoff/pending holds the figure while it is over.
+     - the full run at 563a113: make check 1971 s on 8 cores; 200.7 CPU minutes for the whole of .ci/run and 201.9 minutes of
+       single-threaded bench runs, the model's 44.3 among them, over the 180 of the budget (ci_time).
+   * - M-3
+     - The msb-unit fault is judged by c1 alone, so no run shows what it does to the model's figures.
+     - low
+     - The model's figures under the fault were run and are recorded here; c1 fails at the slow corner
+       (68.84 fF against 64), where signoff judges it.
+     - the model at tt and 105 C with the fault applied to a copy: SNDR 42.18 to 42.31 dB against 53.22 and
+       57.10 dB without it (mismatch samples 1 and 2); the reviewer's levels on the model at tt: INL 4.29 LSB,
+       and DNL +9.4 LSB on a ramp.
+   * - M-4
+     - If the fine staircase of the core deck never flips, or flips back, the search could keep the coarse
+       trip point and print a match that no fine search made.
+     - medium
+     - flip() raises on decisions that are all zero, all one or not monotonic, and the fine staircase is
+       0.25 LSB with the drift since the sample taken out of each step.
+     - tests/test_model.py (test_trip_outside_or_flipping_back_fails): pass.
+   * - M-5
+     - The offset bench finds its trip 1.2 to 2.3 us after the sample, so at 105 C it includes a leakage
+       drift that no conversion sees; the model takes the trip and its drift from the core deck at a
+       frame's decision times instead, so model and offset bench differ at fast.
+     - medium
+     - None in this change: the offset bench at a frame's decision times is the first repair of the next
+       change (case S-1).
+     - the trip and drift printed by the model bench in the full run at 563a113: 0.200 mV and -21.8 V/s at tt, 0.186 mV and
+       +20.6 V/s at slow, 0.377 mV and +457.6 V/s at fast; the offset bench's mean is 1.18 LSB at fast
+       against 0.09 LSB at tt.
+   * - M-6
+     - Found by the controller's bench. A PD edge in c15 comes after the edge that loaded DOUT from finished
+       decisions, so that code keeps its DRDY, where the plan withholds DRDY for any frame in which PD was high.
+     - low
+     - The datasheet states it: DRDY is withheld for a frame in whose clocks c0 to c14 PD was high. The
+       bench checks PD in every phase of a frame with that rule.
+     - logic in the full run at 563a113: logic.failures 0.
+
 Changes to the plan since the review
 ------------------------------------
 

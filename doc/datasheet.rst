@@ -1,0 +1,464 @@
+Weir column converter
+=====================
+
+Weir is one column of a CMOS image sensor readout on SKY130. It sinks the bias current of the pixel source
+follower on a 1 pF column line and converts the column voltage with a 10-bit, 1 MS/s successive-approximation
+converter. The converter samples behind a single-stage preamp: the CDAC's top plate XT is frozen at PHI1
+falling, and the sample is taken on C2 at PHI2 falling, half a clock later, so the kT/C1 charge on XT is
+cancelled and kT/C2 is divided by the preamp gain. The sampling capacitance C1 stays under 64 fF. The column
+can be powered down between rows and wakes up within 1 us.
+
+::
+
+    pixel --COL (1 pF)--+--[sf_load]            VREFP VREFN
+                        |                          |     |
+                        +--TG--bottom plates--[cdac: 4b MSB | bridge | 6b LSB]
+                                                   | XT
+                     PHI1 (PO to XT) +-------------+
+                                     |             |
+                                     +-[preamp]----+--PO--||C2||--VX--[StrongARM]--[SR]--CMP
+                                                                  |
+                                                         PHI2 to VCM
+    [bias_gen] IREF, PDA -> VBN, VBNC, VBC, VCM
+    [controller] CLK, RSTN, PD, CMP -> PDA, SAMPLE, PHI1, PHI2, LCLK, D[9:0], DOUT[9:0], DRDY
+
+Every figure in this datasheet names its source: the extracted layout (comparator_core drawn and extracted,
+the other blocks as schematics with estimated wire loads, the controller as the kit's cell transistors), the
+schematic, or the model. The full run at 563a113 is ``.ci/run`` in a fresh clone with an empty HOME on
+2026-12-25, with the circuits, benches, logic and layout of this tree.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 10 66
+
+   * - pin
+     - direction
+     - domain
+     - function
+   * - COL
+     - in
+     - analog
+     - column line from the pixel follower, sunk by the column load and sampled by the CDAC
+   * - VREFP
+     - in
+     - reference
+     - upper reference, 1.4 V
+   * - VREFN
+     - in
+     - reference
+     - lower reference, 0.6 V
+   * - IREF
+     - in
+     - analog
+     - reference current, 2 uA into the bias diode
+   * - PD
+     - in
+     - VDDD
+     - power-down, active high
+   * - CLK
+     - in
+     - VDDD
+     - 16 MHz clock
+   * - RSTN
+     - in
+     - VDDD
+     - reset, active low; holds the column in power-down
+   * - DOUT9 to DOUT0
+     - out
+     - VDDD
+     - code of the last conversion, held until the next load
+   * - DRDY
+     - out
+     - VDDD
+     - high for one clock from the edge that loads DOUT
+   * - VDDA
+     - supply
+     - analog
+     - 1.8 V (1.62 to 1.98 V)
+   * - VDDD
+     - supply
+     - digital
+     - 1.8 V, the controller and its outputs
+   * - VSS
+     - ground
+     -
+     - one ground for the column
+
+Transfer function
+-----------------
+
+The code is the number of LSBs of 0.78125 mV by which the column voltage at PHI2 falling exceeds VREFN,
+rounded down: code = floor((VCOL - VREFN) / LSB), with VREFP - VREFN = 1024 LSB. The full range is 0.6 to
+1.4 V. There is no trim, so the comparator's offset appears raw in the code.
+
+Frame and timing
+----------------
+
+A conversion takes 16 clocks of 62.5 ns (c0 to c15). A clock's row gives the state from its rising edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - clock
+     - SAMPLE
+     - PHI1
+     - PHI2
+     - LCLK
+     - bit on trial
+   * - c0 to c3
+     - high
+     - high
+     - high
+     - low
+     - none, bottom plates on COL
+   * - c4
+     - high
+     - falls on the rising edge
+     - falls on the falling edge (the sample)
+     - low
+     - none
+   * - c5
+     - low
+     - low
+     - low
+     - high in the second half
+     - D9
+   * - c6 to c14
+     - low
+     - low
+     - low
+     - high in the second half
+     - D8 to D0, one a clock
+   * - c15
+     - rises
+     - rises
+     - rises half a clock later
+     - low
+     - none, DOUT loaded and DRDY high
+
+Each bit is set on the rising edge of its clock, the latch evaluates on the rising edge of LCLK and CMP is
+taken on the next rising edge of CLK. The sample is taken 4.5 clocks into the frame, and DRDY rises 10.5
+clocks after it. The controller's frame is checked clock by clock by its bench (``logic.failures``).
+
+Power-down and wake-up
+----------------------
+
+PD asserts the internal power-down PDA at once. With PDA high, IREF is shunted to VSS, the bias lines are
+pulled to their rails and VCM is held, so the analog draws leakage only. DRDY is withheld for any frame in
+whose clocks c0 to c14 PD was high. A PD edge in c15 comes after DOUT was loaded from finished decisions,
+so that code keeps its DRDY. On release, PDA falls through two flip-flops and the controller waits 8 more
+clocks, so the first frame starts (c0) at most 11 clocks after PD falls and its sample follows 4.5 clocks
+later. Wake-up is the time from PD falling to the sample of the first conversion that, with every later one,
+lies within 1 LSB of the steady code. Its DRDY follows 10.5 clocks later.
+
+The wake bench (bench/wake.spice, the whole column with the extracted core) converts a steady level near code
+464, raises PD in c13 of a frame, releases it 15 ns after a rising clock edge and converts six more frames.
+The frame that PD overlapped gives no DRDY, and the first conversion after release is within 1 LSB of the
+steady code at every corner: wake-up is 0.954 us (limit 2 us, stretch 1 us), in the full run at 563a113 on the
+extracted core. At the first sample VCM lies 27 mV (tt and slow) and 23 mV (fast) below where it stands 5 us
+later, and the code at fast moves from 464 to 465 with it in the third frame, within the 1 LSB of the
+definition (case S-6 of the review, left to the next change).
+
+.. image:: wakeup.png
+
+Input conditions
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - condition
+     - value
+   * - pixel follower transconductance gm + gmb at 20 uA
+     - at least 175 uS over COL 0.6 to 1.4 V (the bench follower, 4 um by 0.5 um, gives 214 to 316 uS)
+   * - column line capacitance
+     - 1 pF, plus the CDAC
+   * - reference source resistance
+     - 5 Ohm or less on VREFP and VREFN (the benches' value)
+   * - IREF
+     - 2 uA
+   * - CLK
+     - 16 MHz, 50% duty cycle
+
+The column time constant is (C_COL + C1) / (gm + gmb), at most 6 ns with these conditions, and the step
+capture below holds for it.
+
+Electrical characteristics
+--------------------------
+
+Corners: tt is typical at 1.8 V and 27 C with the pixel at 3.3 V; slow is ss at 1.62 V and -40 C with wiring
+and capacitors high and the pixel at 3.0 V; fast is ff at 1.98 V and 105 C with wiring and capacitors low and
+the pixel at 3.6 V. Noise and SNDR are taken at 105 C. Every figure is from the full run at 563a113.
+"Extracted core" means the whole column with comparator_core drawn and extracted, the other analog blocks as
+schematics and the controller as the kit's cell transistors; C1 is taken on the CDAC's schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 10 12 20
+
+   * - characteristic
+     - limit
+     - tt
+     - slow
+     - fast
+     - source
+   * - code error against the ideal transfer, 8 levels (LSB)
+     - at most 5.5
+     - 0.10
+     - 0.10
+     - 1.10
+     - extracted core
+   * - INL, distance from the best-fit line, 8 levels (LSB)
+     - at most 1.5
+     - 0.00
+     - 0.00
+     - 0.00
+     - extracted core
+   * - step capture, 20 mV step 2 ns after PHI1 falls (%)
+     - at least 95
+     - 99.61
+     - 97.66
+     - 103.52
+     - extracted core
+   * - offset, abs(mean) + 3 sigma of 20 mismatch samples (LSB)
+     - at most 4
+     - 2.73
+     - 2.36
+     - 5.31 (missed)
+     - extracted core
+   * - input-referred noise at 105 C (uV rms)
+     - at most 300
+     - 197.26
+     - 188.60
+     - 219.74
+     - extracted core, .noise estimate
+   * - wake-up, PD falling to the first good sample (us)
+     - at most 2 (stretch 1)
+     - 0.954
+     - 0.954
+     - 0.954
+     - extracted core
+   * - power-down current of VDDA, fast at 1.98 V and 105 C (uA)
+     - at most 2
+     -
+     -
+     - 0.99
+     - extracted core
+   * - active power, column current included (uW)
+     - at most 200
+     - 156.42
+     -
+     -
+     - extracted core
+   * - sampling capacitance C1 (fF)
+     - at most 64
+     - 46.08
+     - 59.84
+     - 34.77
+     - schematic
+   * - series capacitance C2 (fF)
+     - at most 50
+     - 41.68
+     - 47.89
+     - 36.05
+     - extracted core
+   * - phase margin of the autozero loop (deg)
+     - at least 60
+     - 86.19
+     - 72.09
+     - 85.67
+     - extracted core
+   * - model against transistors, 8 levels (LSB)
+     - at most 1
+     - 0
+     - 0
+     - 0
+     - model and extracted core
+   * - SNDR near Nyquist at 105 C, worst of 8 CDAC mismatch draws (dB)
+     - at least 56 (stretch)
+     - 53.22 (missed)
+     -
+     -
+     - model
+
+The noise terms at fast and 105 C, referred to the input (uV rms): preamp 118.7 sampled and 118.8 at the
+decision, bias 72.0 and 62.7, sf_load 55.8, latch 49.6, kT/C2 43.8 and its dummy 43.6, reference 25.4,
+CDAC 11.9 and 23.8, switches 13.2 and 4.0, the kT/C1 residue 0.04. The pixel's own follower, 121.3 uV, is
+the pixel's and is not counted.
+
+Model
+-----
+
+rtl/weir_model.sv is a real-number SystemVerilog model of the column that runs in Verilator around the
+controller's own RTL. The column settles toward the pixel's level with tau_col. The preamp's output,
+referred to its input, follows the bottom plates with one pole, tau_sampled while PHI2 holds C2 on VCM and
+tau_trial in the trials. At PHI2 falling it is held as the sample, with the kT/C1 residue
+sqrt(kT/C1) exp(-(t2 - t1)/tau_sampled), kT/C2 over the decision gain and the preamp's sampled noise added as
+seeded draws. In each trial the comparator keeps the bit while the CDAC's level, VREFN plus the sum of the
+set bits' weights times VREFP - VREFN, lies below the sample plus the trip point, plus the drift of the trip
+since the sample, plus a seeded draw of the decision noise.
+
+The parameters come from block benches at the corner of the run (``python3 -m weir.model match``): the bit
+weights from an ac run of the CDAC (bench/model_cdac.spice), the trip point, its drift, the gain, the divider
+and both time constants from the core on its CDAC load in a frame's timing (bench/model_core.spice), the
+column time constant from the pixel, load and CDAC (bench/model_column.spice), and the noise terms from the
+noise bench.
+
+The parameters and the match in the full run at 563a113 (python/weir/model.py prints them; model, against the whole column
+with the extracted core on transistors):
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - tt
+     - slow
+     - fast
+   * - column time constant tau_col (ns)
+     - 5.281
+     - 4.082
+     - 6.323
+   * - preamp time constant with C2 on VCM, tau_sampled (ns)
+     - 4.318
+     - 5.027
+     - 3.308
+   * - preamp time constant in the trials, tau_trial (ns)
+     - 3.130
+     - 3.781
+     - 2.538
+   * - trip point at the input (mV)
+     - 0.200
+     - 0.186
+     - 0.377
+   * - drift of the trip since the sample (V/s)
+     - -21.8
+     - +20.6
+     - +457.6
+   * - preamp gain at the decision
+     - 19.54
+     - 19.28
+     - 18.67
+   * - divider k at the latch
+     - 0.654
+     - 0.711
+     - 0.576
+   * - model.match_max_lsb
+     - 0
+     - 0
+     - 0
+
+model.match_max_lsb is the largest difference between the model's code and the transistors' code over the
+8 levels. The trip point is taken at a frame's decision times, while the offset bench finds it microseconds
+after the sample, so the two differ at fast, where XT drifts (case S-1 of the review).
+
+Longer records use the model outside CI. ``make density`` converts a slow ramp over the whole range at each
+corner without noise (24576 conversions, the model parameters of the full run at 563a113) and writes build/density/record.txt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - DNL (LSB)
+     - INL (LSB)
+     - missing codes
+   * - tt
+     - +0.025 / -0.060
+     - 0.051 (code 895)
+     - 0
+   * - slow
+     - +0.025 / -0.103
+     - 0.099 (code 895)
+     - 0
+   * - fast
+     - +0.452 / -0.317
+     - 0.363 (code 511)
+     - 0
+
+DNL is taken from the hits of codes 1 to 1022 against their mean, and INL is its running sum against the
+endpoint line. At fast the INL peaks at the carries of the LSB array, every 64 codes, and most at the major
+carry (code 511); the model's only term that differs that much between the corners is the trip's drift, 457.6 V/s
+at fast against about 20 V/s at tt and slow.
+
+.. image:: inl.png
+
+model_sndr converts a coherent sine of 497.07 kHz (509 cycles in 1024 conversions) with 0.38 V amplitude at
+105 C under eight fixed CDAC mismatch draws of the kit's MIM matching: worst SNDR 53.22 dB over the
+eight (53.22, 55.35, 55.61, 56.28, 56.80, 57.10, 57.77 and 58.07 dB; three below 56), against the stretch goal of 56 dB.
+
+Controller
+----------
+
+rtl/controller.sv is synthesised by Yosys to sky130_fd_sc_hd for the column's transistor benches
+(127 cells, 1616 transistors, ``make controller``) and placed and routed by the kit's stock OpenROAD flow
+(flow/run.py with flow/config.mk and flow/controller.sdc) in a die of 20 by 240 um, within the column's pitch of 20 um, with its
+own power grid (flow/pdn.tcl). The flow's results in the full run at 563a113:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - die
+     - 20.00 by 240.00 um
+   * - cells after repair
+     - 197
+   * - core area
+     - 3658.51 um2
+   * - detailed-route violations
+     - 0
+   * - derate
+     - 5%
+   * - setup slack, ss_n40C_1v60
+     - 7.9543 ns
+   * - hold slack, ss_n40C_1v60
+     - 0.5896 ns
+   * - setup slack, ff_n40C_1v95
+     - 9.4365 ns
+   * - hold slack, ff_n40C_1v95
+     - 0.1484 ns
+
+LCLK is a gated clock: flow/controller.sdc declares it as the inverted clock that CLK generates through its
+gate, times CMP and the switch lines against it, and checks the gate's enable against CLK with data checks. The controller's self-checking bench (rtl/logic_tb.sv in Verilator) runs it around the
+model and checks the frame clock by clock, the codes against an ideal SAR on the same comparator decisions,
+PD in every phase of a frame and the wake wait: logic.failures 0 in the full run at 563a113. Its reset bench
+(rtl/reset_tb.sv in Icarus) finds 0 unknown outputs after reset.
+
+Curves
+------
+
+The plots are drawn by ``make plots`` (python/weir/plots.py) from the tables of the last full run and the
+density records; they are generated files.
+
+- transfer.png: the 8 levels' codes against the ideal transfer at tt, slow and fast (extracted core).
+- inl.png: INL and DNL of the model's code-density record at each corner (model).
+- noise.png: the terms of the input-referred noise at fast and 105 C (extracted core).
+- wakeup.png: the codes and COL around a power-down and its release at tt (extracted core).
+- comparator_core.png: the drawn core (``make picture``).
+
+.. image:: transfer.png
+
+.. image:: noise.png
+
+.. image:: comparator_core.png
+
+Open items
+----------
+
+These are the rows of signoff/pending, each with its figure in the full run at 563a113:
+
+- offset at the fast corner, 5.31 LSB against the limit of 4 (2.73 at tt, 2.36 at slow): the drawn core's
+  wiring lowers the divider at the latch, and the offset bench finds its trip microseconds after the sample,
+  where, by case S-1 of the review, XT's drift at 105 C adds to it.
+- VX leaves the rails in the bit trials: the levels bench takes it to 2.035 V at fast (VDDA 1.98 V) and
+  vx_swing to 2.177 V at fast.
+- the latch's decision time at slow near its trip point, 5.2 ns against the 5 ns of the bit cycle's budget.
+- VCM at slow, 0.749 V at the first sample after release and 0.776 V five microseconds later (wake bench),
+  under the plan's 0.8 to 1.0 V.
+- step capture at fast, 103.52%, whose excess over 100% is not yet traced.
+- the crossings of the specification's ranges, which are run outside CI (doc/crossings.rst); the CDAC misses
+  at ff, 1.62 V and 105 C.
+- the benches' time, 201.9 single-threaded minutes in the full run at 563a113 against the 180 of the budget (ci_time).

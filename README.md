@@ -25,10 +25,11 @@ pixel (bench) --COL (1 pF)--+--[sf_load]           VREFP VREFN (bench)
 ## Results
 
 comparator_core is drawn and extracted with its wiring capacitance, and every column figure below simulates that
-extraction. The other blocks are schematics with estimated wire loads and the controller runs as the kit's cell
-transistors. The model is not built. Full run: `.ci/run` in a fresh clone on 2026-12-24 at commit 1e4267c, which gave the figures of the run at
-8230b6c exactly and whose
-circuits, benches and layout are those of this tree (`signoff run` on signoff/core.toml and signoff/weir.toml).
+extraction. The other analog blocks are schematics with estimated wire loads and the controller runs as the kit's
+cell transistors; the model rows come from the real-number model. Full run: `.ci/run` in a fresh clone with an
+empty HOME on 2026-12-25 at commit 563a113, whose circuits, benches, logic and layout are those of this tree
+(`signoff run` on signoff/core.toml and signoff/weir.toml). doc/datasheet.rst gives every figure at tt, slow and
+fast.
 
 | row | limit | result | worst corner | status |
 |---|---|---|---|---|
@@ -40,22 +41,29 @@ circuits, benches and layout are those of this tree (`signoff run` on signoff/co
 | noise at 105 C (an estimate from .noise) | at most 300 uV rms | 219.7 uV | fast | met |
 | wakeup | at most 2 us | 0.954 us | every corner | met |
 | pd_current | at most 2 uA | 0.99 uA | fast | met |
-| power | at most 200 uW | 156.6 uW | tt | met |
+| power | at most 200 uW | 156.4 uW | tt | met |
 | c1 | at most 64 fF | 59.8 fF | slow | met |
 | c2, in the column and on the drawn core alone | at most 50 fF | 47.9 fF | slow | met |
 | az_phase_margin | at least 60 deg | 72.1 deg | slow | met |
-| reset_test, unknown outputs | 0 | 0 | tt | met |
-| DRC, LVS and extraction of comparator_core | clean, matched | clean, matched, 3367 um2 | | met |
-| model_match, logic_bench, flow rows | | not built | | pending |
+| model_match, model against transistors on the 8 levels | at most 1 LSB | 0 LSB | every corner | met |
+| logic_bench, failures of the controller's bench | 0 | 0 | | met |
+| reset_test, unknown outputs | 0 | 0 | | met |
+| flow: router violations, derate | 0, at least 5% | 0, 5% | | met |
+| flow: setup and hold slack, ss_n40C_1v60 | at least 0 | 7.954 ns, 0.590 ns | | met |
+| flow: setup and hold slack, ff_n40C_1v95 | at least 0 | 9.437 ns, 0.148 ns | | met |
+| DRC, LVS and extraction of comparator_core | clean, matched | clean, matched, 3354 um2 | | met |
 | wakeup_1us (stretch) | at most 1 us | 0.954 us | every corner | printed, met |
-| model_sndr (stretch) | at least 56 dB | not built | | printed |
+| model_sndr (stretch), worst of 8 mismatch draws | at least 56 dB | 53.22 dB (3 of 8 below 56) | tt, 105 C | printed, missed |
 
-Both planted circuit faults are caught in that run: the PHI1 switch drawn long and standard-threshold fails
-az_phase_margin, and the dummy C2 drawn narrow fails LVS of the core. The step bench reads 103.5% at the fast
-corner, where the stepped conversions come out about 0.7 LSB above the plain ones plus the step; the cause is not
-separated yet. VX leaves the rails during the bit trials, which is listed as open: the levels bench takes it to
-2.035 V at fast (VDDA 1.98 V), the step bench to 1.655 V at slow (1.62 V) and 1.835 V at tt (1.8 V), and
-vx_swing, a full-scale trial after a 20 mV step on the core alone, to 2.177 V at fast. The crossings of the specification's ranges are in doc/crossings.rst.
+The four planted faults are caught in that run: the PHI1 switch drawn long and standard-threshold fails
+az_phase_margin, the MSB array's units drawn at 1.15 um square against the 1.05 um of the LSB array and the bridge moves the
+model's bit weights and fails c1 at slow, the dummy C2 drawn narrow
+fails LVS of the core, and the output register without its reset fails reset_test. The step bench reads 103.5%
+at the fast corner, where the stepped conversions come out about 0.7 LSB above the plain ones plus the step; the
+cause is not separated yet. VX leaves the rails during the bit trials, which is listed as open: the levels bench
+takes it to 2.035 V at fast (VDDA 1.98 V), the step bench to 1.655 V at slow (1.62 V) and 1.836 V at tt
+(1.8 V), and vx_swing, a full-scale trial after a 20 mV step on the core alone, to 2.177 V at fast. The
+crossings of the specification's ranges are in doc/crossings.rst.
 
 The follower transconductance gm + gmb is an input condition of the column: at least 175 uS at 20 uA (the bench
 pixel gives 214 to 316 uS over COL 0.6 to 1.4 V at every corner, so the column time constant is at most 6 ns).
@@ -76,6 +84,11 @@ OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, Pyth
 and matplotlib (installed by `make deps`), and `signoff`, the sign-off command of this machine. `signoff run` ends with
 one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed
 in signoff/pending, which `make check` prints first.
+
+Outside CI, `make density` converts a slow ramp of 24576 conversions on the model at each corner, with the
+model parameters of the last full run in build/signoff/weir, and writes the code-density DNL and INL to
+build/density/record.txt. `make plots` draws the datasheet's plots (doc/transfer.png, doc/inl.png,
+doc/noise.png and doc/wakeup.png) from that run and those records. The datasheet is doc/datasheet.rst.
 
 ## Pins
 
@@ -120,9 +133,11 @@ taken on the next rising edge of CLK. After PD falls the controller waits two cl
 | bias_gen | cells/bias_gen.spice | IREF PDA VBN VBNC VBP VBC VCM VDDA VSS |
 | controller | rtl/controller.sv | CLK RSTN PD CMP PDA SAMPLE PHI1 PHI2 LCLK D[9:0] DOUT[9:0] DRDY |
 | weir_column | cells/weir_column.spice | COL VREFP VREFN IREF PD CLK RSTN DOUT9..DOUT0 DRDY VDDA VDDD VSS |
+| weir_model, the column's real-number model | rtl/weir_model.sv | clk rstn pd vin (real) pda sample phi1 phi2 lclk cmp d dout drdy vsampled (real) |
 
 The controller is synthesised by Yosys to sky130_fd_sc_hd (`make controller`), and python/weir/netlist.py writes
-the SPICE netlist that the column includes, so the logic runs in ngspice as the kit's cell transistors. Each
+the SPICE netlist that the column includes, so the logic runs in ngspice as the kit's cell transistors. flow/run.py places
+and routes it with the kit's stock OpenROAD flow in a die of 20 by 240 um, the column's pitch. Each
 device in cells/ carries its gm/ID and L from the tables that `make gmid` builds (python/weir/gmid.py). The pixel
 (bench/pixel.spice) is a bench model: a 3.3 V follower of 4 um by 0.5 um with a PMOS row switch (ROW active low).
 
@@ -168,16 +183,17 @@ the way is in doc/design_notes.rst.
 
 .ci/run installs the Python packages, checks that the tools are present and calls `make check`, printing the
 time of each step. The controller is 127 cells and 1,616 transistors (printed by `make controller`). In the full
-run above `make check` took 1250 s (20.8 minutes) on 8 cores, against 1345 s at 8230b6c and 2501 s at dedbb2d,
-and the core's configuration took seconds. In that run the benches' single-threaded runs, faults included, added
-up to 131.9 minutes of wall time by the times of the files in each run folder: step 45.3, levels 39.5, wake 29.6,
-offset 9.9 (60 runs), power 5.7 and the block benches under 2. At 8230b6c they were 141 minutes (45.6, 42.0,
-30.3, 14.1 and 6.6), and at dedbb2d 67.5, 74.7, 49.4, 50.3 and 9.3. The column decks now run at reltol 3e-4 instead of 1e-4 and
-the offset deck at a 1 ns step limit instead of 100 ps, each shown not to move its figures (doc/design_notes.rst,
-Bench time over the budget). That is within the 150 CPU minutes that a 2-core machine needs to finish within
-CI's 120 minutes, but not the aim of 100.
+run above `make check` took 1971 s on 8 cores (the limit is 60 minutes, the aim 30), and the core's
+configuration took seconds. The whole of .ci/run used 200.7 CPU minutes, user and system (`/usr/bin/time`
+around it), and the benches' single-threaded runs, faults included, added up to 201.9 minutes by the times of
+the files in each run folder: step 45.4 (3 runs), levels 44.5, model 44.3 (its parameter decks and its own transistor levels), wake 35.7,
+offset 16.5 (60 runs), power 6.4, the faults 2.5 and every other bench under 3. That is over the 180 CPU minutes of the budget, and stands in
+signoff/pending as ci_time; at that rate a 2-core machine needs about 100 minutes, within CI's 120.
 
-A whole-column run spends about 7 s parsing, 4 s finding the floating-diffusion levels on the replica (92 s
-before, when the search swept the whole deck), and the rest in the transient. The levels and wake decks step at
-4 ns at most, which kept every code of both at the fast corner against 1 ns, and the step deck keeps 1 ns because
-4 ns moved its sampled step by 0.1 mV.
+The same benches ran 406 minutes at 8ff30a3 and 190.9 at b9fc1ba, whose decks differ from these only in the
+step and power limits below: the time of a run moves by tens of percent between runs on this machine, so a
+deck's speed is judged by its count of time points. The column decks run in gear integration with KLU at
+reltol 3e-4 instead of 1e-4 and the offset deck at a 1 ns step limit instead of 100 ps; levels, wake and power
+step at 4 ns at most and step at 2 ns, each shown to keep its codes and figures (doc/design_notes.rst, Bench time over
+the budget and Bench time with the model's own levels). A whole-column run spends about 7 s parsing, 4 s finding
+the floating-diffusion levels on the replica and the rest in the transient.
