@@ -77,7 +77,8 @@ Bench time with the model's own levels
    step and wake by 21 to 23% and kept the codes of levels at tt, slow and fast, but moved a stepped code at
    tt (capture 100.59% against 99.61%) and at fast (104.49% against 103.52%) and a code of the wake bench's
    second frame at fast (465 against 464), so it is not used (signoff sim on 563a113 with the harness
-   changed, extracted core). The row ci_time of signoff/pending holds the figure.
+   changed, extracted core). The full run at 566128a, whose tree differs only in documents, took 174.4 CPU
+   minutes with the same figures. The row ci_time of signoff/pending holds both.
 
 Source-follower load and bias generator
 ---------------------------------------

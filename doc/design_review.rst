@@ -363,7 +363,9 @@ last column were made after the review.
        starts them (the order of the rows in the locked limits). The time of each bench is read from its run
        folders, and the row ci_time of signoff/pending holds the figure while it is over.
      - the full run at 563a113: make check 1971 s on 8 cores; 200.7 CPU minutes for the whole of .ci/run and 201.9 minutes of
-       single-threaded bench runs, the model's 44.3 among them, over the 180 of the budget (ci_time).
+       single-threaded bench runs, the model's 44.3 among them, over the 180 of the budget; the full run at
+       566128a, on the same circuits and benches: 1716 s, 174.4 CPU minutes and 174.7 bench minutes, the
+       model's 35.1 among them (ci_time).
    * - M-3
      - The msb-unit fault is judged by c1 alone, so no run shows what it does to the model's figures.
      - low

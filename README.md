@@ -28,8 +28,8 @@ comparator_core is drawn and extracted with its wiring capacitance, and every co
 extraction. The other analog blocks are schematics with estimated wire loads and the controller runs as the kit's
 cell transistors; the model rows come from the real-number model. Full run: `.ci/run` in a fresh clone with an
 empty HOME on 2026-12-25 at commit 563a113, whose circuits, benches, logic and layout are those of this tree
-(`signoff run` on signoff/core.toml and signoff/weir.toml). doc/datasheet.rst gives every figure at tt, slow and
-fast.
+(`signoff run` on signoff/core.toml and signoff/weir.toml); the run at 566128a, whose tree differs only in
+documents and the plot script, gave the same figures. doc/datasheet.rst gives every figure at tt, slow and fast.
 
 | row | limit | result | worst corner | status |
 |---|---|---|---|---|
@@ -181,19 +181,23 @@ the way is in doc/design_notes.rst.
 
 ## CI
 
-.ci/run installs the Python packages, checks that the tools are present and calls `make check`, printing the
-time of each step. The controller is 127 cells and 1,616 transistors (printed by `make controller`). In the full
-run above `make check` took 1971 s on 8 cores (the limit is 60 minutes, the aim 30), and the core's
-configuration took seconds. The whole of .ci/run used 200.7 CPU minutes, user and system (`/usr/bin/time`
-around it), and the benches' single-threaded runs, faults included, added up to 201.9 minutes by the times of
-the files in each run folder: step 45.4 (3 runs), levels 44.5, model 44.3 (its parameter decks and its own transistor levels), wake 35.7,
-offset 16.5 (60 runs), power 6.4, the faults 2.5 and every other bench under 3. That is over the 180 CPU minutes of the budget, and stands in
-signoff/pending as ci_time; at that rate a 2-core machine needs about 100 minutes, within CI's 120.
+.ci/run installs the Python packages, checks that the tools are present and calls `make check`, printing the time
+of each step. The controller is 127 cells and 1,616 transistors (printed by `make controller`). In the full run
+above `make check` took 1971 s on 8 cores (the limit is 60 minutes, the aim 30), and the core's configuration took
+seconds. The whole of .ci/run used 200.7 CPU minutes, user and system (`/usr/bin/time` around it), and the
+benches' single-threaded runs, faults included, added up to 201.9 minutes by the times of the files in each run
+folder: step 45.4 (3 runs), levels 44.5, model 44.3 (its parameter decks and its own transistor levels), wake
+35.7, offset 16.5 (60 runs), power 6.4, the faults 2.5 and every other bench under 3. The full run at 566128a,
+whose tree differs from that of 563a113 only in documents and the plot script, gave the same figures with `make
+check` in 1716 s, 174.4 CPU minutes for the whole of .ci/run and 174.7 minutes of bench runs (step 40.3, levels
+40.0, model 35.1, wake 30.2, offset 15.4, power 5.3). The budget of 180 CPU minutes is thus met in one run and
+missed in the other, so it stays in signoff/pending as ci_time. At those rates a 2-core machine needs about 87 to
+100 minutes, within CI's 120.
 
-The same benches ran 406 minutes at 8ff30a3 and 190.9 at b9fc1ba, whose decks differ from these only in the
-step and power limits below: the time of a run moves by tens of percent between runs on this machine, so a
-deck's speed is judged by its count of time points. The column decks run in gear integration with KLU at
-reltol 3e-4 instead of 1e-4 and the offset deck at a 1 ns step limit instead of 100 ps; levels, wake and power
-step at 4 ns at most and step at 2 ns, each shown to keep its codes and figures (doc/design_notes.rst, Bench time over
-the budget and Bench time with the model's own levels). A whole-column run spends about 7 s parsing, 4 s finding
-the floating-diffusion levels on the replica and the rest in the transient.
+The same benches ran 406 minutes at 8ff30a3 and 190.9 at b9fc1ba, whose decks differ from these only in the step
+and power limits below: the time of a run moves by tens of percent between runs on this machine, so a deck's speed
+is judged by its count of time points. The column decks run in gear integration with KLU at reltol 3e-4 instead of
+1e-4 and the offset deck at a 1 ns step limit instead of 100 ps; levels, wake and power step at 4 ns at most and
+step at 2 ns, each shown to keep its codes and figures (doc/design_notes.rst, Bench time over the budget and Bench
+time with the model's own levels). A whole-column run spends about 7 s parsing, 4 s finding the floating-diffusion
+levels on the replica and the rest in the transient.
