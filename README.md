@@ -29,7 +29,8 @@ extraction. The other analog blocks are schematics with estimated wire loads and
 cell transistors; the model rows come from the real-number model. Full run: `.ci/run` in a fresh clone with an
 empty HOME on 2026-12-25 at commit 563a113, whose circuits, benches, logic and layout are those of this tree
 (`signoff run` on signoff/core.toml and signoff/weir.toml); the run at 566128a, whose tree differs only in
-documents and the plot script, gave the same figures. doc/datasheet.rst gives every figure at tt, slow and fast.
+documents and the plot script, and the run at ecfa9eb, whose tree differs only in documents, gave the same
+figures. doc/datasheet.rst gives every figure at tt, slow and fast.
 
 | row | limit | result | worst corner | status |
 |---|---|---|---|---|
@@ -190,9 +191,10 @@ folder: step 45.4 (3 runs), levels 44.5, model 44.3 (its parameter decks and its
 35.7, offset 16.5 (60 runs), power 6.4, the faults 2.5 and every other bench under 3. The full run at 566128a,
 whose tree differs from that of 563a113 only in documents and the plot script, gave the same figures with `make
 check` in 1716 s, 174.4 CPU minutes for the whole of .ci/run and 174.7 minutes of bench runs (step 40.3, levels
-40.0, model 35.1, wake 30.2, offset 15.4, power 5.3). The budget of 180 CPU minutes is thus met in one run and
-missed in the other, so it stays in signoff/pending as ci_time. At those rates a 2-core machine needs about 87 to
-100 minutes, within CI's 120.
+40.0, model 35.1, wake 30.2, offset 15.4, power 5.3), and the full run at ecfa9eb, again with the same figures,
+took 1853 s, 184.9 CPU minutes and 185.0 minutes of bench runs (step 43.8, levels 40.2, model 40.5, wake 32.9,
+offset 14.2, power 5.7). The budget of 180 CPU minutes is thus met in one run of three, so it stays in
+signoff/pending as ci_time. At those rates a 2-core machine needs about 87 to 100 minutes, within CI's 120.
 
 The same benches ran 406 minutes at 8ff30a3 and 190.9 at b9fc1ba, whose decks differ from these only in the step
 and power limits below: the time of a run moves by tens of percent between runs on this machine, so a deck's speed
