@@ -461,5 +461,5 @@ These are the rows of signoff/pending, each with its figure in the full run at 5
 - step capture at fast, 103.52%, whose excess over 100% is not yet traced.
 - the crossings of the specification's ranges, which are run outside CI (doc/crossings.rst); the CDAC misses
   at ff, 1.62 V and 105 C.
-- the time of CI: 200.7 CPU minutes in the full run at 563a113, 174.4 at 566128a and 184.9 at ecfa9eb on
-  the same circuits and benches, against the 180 of the budget (ci_time).
+- the time of CI: 200.7 CPU minutes in the full run at 563a113, 174.4 at 566128a, 184.9 at ecfa9eb and 171.9
+  at aca1631 on the same circuits and benches, against the 180 of the budget (ci_time).

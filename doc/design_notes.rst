@@ -78,8 +78,8 @@ Bench time with the model's own levels
    tt (capture 100.59% against 99.61%) and at fast (104.49% against 103.52%) and a code of the wake bench's
    second frame at fast (465 against 464), so it is not used (signoff sim on 563a113 with the harness
    changed, extracted core). The full run at 566128a, whose tree differs only in documents, took 174.4 CPU
-   minutes with the same figures, and the full run at ecfa9eb, again differing only in documents, 184.9. The
-   row ci_time of signoff/pending holds all three.
+   minutes with the same figures, and the full runs at ecfa9eb and aca1631, again differing only in documents,
+   184.9 and 171.9. The row ci_time of signoff/pending holds all four.
 
 Source-follower load and bias generator
 ---------------------------------------

@@ -365,8 +365,9 @@ last column were made after the review.
      - the full run at 563a113: make check 1971 s on 8 cores; 200.7 CPU minutes for the whole of .ci/run and 201.9 minutes of
        single-threaded bench runs, the model's 44.3 among them, over the 180 of the budget; the full run at
        566128a, on the same circuits and benches: 1716 s, 174.4 CPU minutes and 174.7 bench minutes, the
-       model's 35.1 among them; the full run at ecfa9eb: 1853 s, 184.9 CPU minutes and 185.0 bench minutes, the
-       model's 40.5 among them (ci_time).
+       model's 35.1 among them; the full run at ecfa9eb: 1853 s, 184.9 CPU minutes and 184.3 bench minutes, the
+       model's 40.5 among them; the full run at aca1631: 1661 s, 171.9 CPU minutes and 171.6 bench minutes, the
+       model's 33.8 among them (ci_time).
    * - M-3
      - The msb-unit fault is judged by c1 alone, so no run shows what it does to the model's figures.
      - low

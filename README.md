@@ -28,9 +28,9 @@ comparator_core is drawn and extracted with its wiring capacitance, and every co
 extraction. The other analog blocks are schematics with estimated wire loads and the controller runs as the kit's
 cell transistors; the model rows come from the real-number model. Full run: `.ci/run` in a fresh clone with an
 empty HOME on 2026-12-25 at commit 563a113, whose circuits, benches, logic and layout are those of this tree
-(`signoff run` on signoff/core.toml and signoff/weir.toml); the run at 566128a, whose tree differs only in
-documents and the plot script, and the run at ecfa9eb, whose tree differs only in documents, gave the same
-figures. doc/datasheet.rst gives every figure at tt, slow and fast.
+(`signoff run` on signoff/core.toml and signoff/weir.toml); the runs at 566128a, ecfa9eb and aca1631, whose
+trees differ from it only in documents and the plot script, gave the same figures. doc/datasheet.rst gives every
+figure at tt, slow and fast.
 
 | row | limit | result | worst corner | status |
 |---|---|---|---|---|
@@ -57,9 +57,9 @@ figures. doc/datasheet.rst gives every figure at tt, slow and fast.
 | model_sndr (stretch), worst of 8 mismatch draws | at least 56 dB | 53.22 dB (3 of 8 below 56) | tt, 105 C | printed, missed |
 
 The four planted faults are caught in that run: the PHI1 switch drawn long and standard-threshold fails
-az_phase_margin, the MSB array's units drawn at 1.15 um square against the 1.05 um of the LSB array and the bridge moves the
-model's bit weights and fails c1 at slow, the dummy C2 drawn narrow
-fails LVS of the core, and the output register without its reset fails reset_test. The step bench reads 103.5%
+az_phase_margin, the MSB array's units drawn at 1.15 um square against the 1.05 um of the LSB array and the
+bridge moves the model's bit weights and fails c1 at slow, the dummy C2 drawn narrow fails LVS of the core, and
+the output register without its reset fails reset_test. The step bench reads 103.5%
 at the fast corner, where the stepped conversions come out about 0.7 LSB above the plain ones plus the step; the
 cause is not separated yet. VX leaves the rails during the bit trials, which is listed as open: the levels bench
 takes it to 2.035 V at fast (VDDA 1.98 V), the step bench to 1.655 V at slow (1.62 V) and 1.836 V at tt
@@ -137,8 +137,9 @@ taken on the next rising edge of CLK. After PD falls the controller waits two cl
 | weir_model, the column's real-number model | rtl/weir_model.sv | clk rstn pd vin (real) pda sample phi1 phi2 lclk cmp d dout drdy vsampled (real) |
 
 The controller is synthesised by Yosys to sky130_fd_sc_hd (`make controller`), and python/weir/netlist.py writes
-the SPICE netlist that the column includes, so the logic runs in ngspice as the kit's cell transistors. flow/run.py places
-and routes it with the kit's stock OpenROAD flow in a die of 20 by 240 um, the column's pitch. Each
+the SPICE netlist that the column includes, so the logic runs in ngspice as the kit's cell transistors.
+flow/run.py places and routes it with the kit's stock OpenROAD flow in a die of 20 by 240 um, the column's pitch.
+Each
 device in cells/ carries its gm/ID and L from the tables that `make gmid` builds (python/weir/gmid.py). The pixel
 (bench/pixel.spice) is a bench model: a 3.3 V follower of 4 um by 0.5 um with a PMOS row switch (ROW active low).
 
@@ -183,18 +184,18 @@ the way is in doc/design_notes.rst.
 ## CI
 
 .ci/run installs the Python packages, checks that the tools are present and calls `make check`, printing the time
-of each step. The controller is 127 cells and 1,616 transistors (printed by `make controller`). In the full run
-above `make check` took 1971 s on 8 cores (the limit is 60 minutes, the aim 30), and the core's configuration took
-seconds. The whole of .ci/run used 200.7 CPU minutes, user and system (`/usr/bin/time` around it), and the
-benches' single-threaded runs, faults included, added up to 201.9 minutes by the times of the files in each run
-folder: step 45.4 (3 runs), levels 44.5, model 44.3 (its parameter decks and its own transistor levels), wake
-35.7, offset 16.5 (60 runs), power 6.4, the faults 2.5 and every other bench under 3. The full run at 566128a,
-whose tree differs from that of 563a113 only in documents and the plot script, gave the same figures with `make
-check` in 1716 s, 174.4 CPU minutes for the whole of .ci/run and 174.7 minutes of bench runs (step 40.3, levels
-40.0, model 35.1, wake 30.2, offset 15.4, power 5.3), and the full run at ecfa9eb, again with the same figures,
-took 1853 s, 184.9 CPU minutes and 185.0 minutes of bench runs (step 43.8, levels 40.2, model 40.5, wake 32.9,
-offset 14.2, power 5.7). The budget of 180 CPU minutes is thus met in one run of three, so it stays in
-signoff/pending as ci_time. At those rates a 2-core machine needs about 87 to 100 minutes, within CI's 120.
+of each step. The controller is 127 cells and 1,616 transistors (printed by `make controller`). In the full run at
+aca1631 (a fresh clone with an empty HOME, whose circuits and benches are those of 563a113) `make check` took
+1661 s on 8 cores (the limit is 60 minutes, the aim 30), and the whole of .ci/run used 171.9 CPU minutes, user and
+system (`/usr/bin/time` around it). The benches' single-threaded runs, the faults included, added up to 171.6
+minutes by the times of the files in each run folder: step 41.5 (3 runs), levels 40.5, model 33.8 (its parameter
+decks and its own transistor levels), wake 29.5, offset 14.2 (60 runs), power 5.0, the faults 1.2 and every other
+bench under 2. Without the model's own transistor levels that is 137.7 minutes against the budget of 150 with
+the extracted core; with them, 171.6 against the 180 of the budget. The same circuits and benches used 200.7 CPU
+minutes for the whole of .ci/run at 563a113 (make check 1971 s, benches 201.9 minutes), 174.4 at 566128a (1716 s,
+174.7) and 184.9 at ecfa9eb (1853 s, 184.3), each with the same figures, so the 180 minutes are met in two runs
+of four and stay in signoff/pending as ci_time. At those rates a 2-core machine needs about 87 to 100 minutes,
+within CI's 120.
 
 The same benches ran 406 minutes at 8ff30a3 and 190.9 at b9fc1ba, whose decks differ from these only in the step
 and power limits below: the time of a run moves by tens of percent between runs on this machine, so a deck's speed
