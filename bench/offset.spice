@@ -1,12 +1,13 @@
-comparator core offset on its cdac load
+comparator core offset on its cdac load, found at the decision times of a frame
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/bias_gen.spice
 
 * gear: the default integration stopped on a latch edge of the extracted core at the slow corner
 .options method=gear reltol=1e-4
 
-.param vin=1.0 step=0.25m span=4m tbit=62.5n t1=500n
-.param tstair={t1+2*tbit}
+* t1 is the rising edge of c4, where phi1 falls; the sample is half a clock later
+.param vin=1.0 lsb=0.78125m tbit=62.5n t1=500n
+.param tsample={t1+tbit/2} tlast={t1+11*tbit}
 
 * supplies and bench current
 vdda vdda 0 {vdd}
@@ -17,10 +18,10 @@ rpda pda_source pda 1k
 
 xbias iref pda vbn vbnc vbp vbc vcm vdda 0 bias_gen
 
-* clocks through standard cells
+* clocks through standard cells, lclk high in the second half of c5 to c14 as in a frame
 vphi1 phi1_source 0 pwl(0 {vdd} {t1} {vdd} {t1+200p} 0)
-vphi2 phi2_source 0 pwl(0 {vdd} {t1+tbit/2} {vdd} {t1+tbit/2+200p} 0)
-vlclk lclk_source 0 pulse(0 {vdd} {tstair+tbit/2} 200p 200p {tbit/2-200p} {tbit})
+vphi2 phi2_source 0 pwl(0 {vdd} {tsample} {vdd} {tsample+200p} 0)
+vlclk lclk_source 0 pulse(0 {vdd} {t1+1.5*tbit} 200p 200p {tbit/2-200p} {tbit} 10)
 rphi1 phi1_source phi1_in 100
 rphi2 phi2_source phi2_in 100
 rlclk lclk_source lclk_in 100
@@ -28,15 +29,63 @@ xbuf1 phi1_in 0 0 vdda vdda phi1 sky130_fd_sc_hd__buf_2
 xbuf2 phi2_in 0 0 vdda vdda phi2 sky130_fd_sc_hd__buf_2
 xbuf3 lclk_in 0 0 vdda vdda lclk sky130_fd_sc_hd__buf_2
 
-* bottom plates: dc input, then a staircase from span below to span above, one step a bit clock
-* the staircase is a ramp plus a sawtooth that cancels it between the clock edges
-vcol col_source col_stair pwl(0 {vin}
-+ {tstair} {vin} {tstair+200p} {vin-span}
-+ {tstair+(2*span/step)*tbit} {vin+span})
-vstair col_stair 0 pulse(0 {-step} {tstair} {tbit-200p} 200p 0 {tbit} {2*span/step})
+* decision capture, one hold capacitor a trial, its switch closed late in that trial after the latch has decided
+.model capture sw vt={vdd/2} vh=0 ron=1k roff=1e12
+* a buffer with no load on cmp, at the rails so that each decision moves the search by exactly its step
+bdecision decision 0 v = {vdd} * (0.5 + 0.5 * tanh(50 * (v(cmp) - {vdd/2})))
+vwin1 win1 0 pwl(0 0 {t1+1*tbit+49n} 0 {t1+1*tbit+49n+200p} {vdd} {t1+1*tbit+57n} {vdd} {t1+1*tbit+57n+200p} 0)
+vwin2 win2 0 pwl(0 0 {t1+2*tbit+49n} 0 {t1+2*tbit+49n+200p} {vdd} {t1+2*tbit+57n} {vdd} {t1+2*tbit+57n+200p} 0)
+vwin3 win3 0 pwl(0 0 {t1+3*tbit+49n} 0 {t1+3*tbit+49n+200p} {vdd} {t1+3*tbit+57n} {vdd} {t1+3*tbit+57n+200p} 0)
+vwin4 win4 0 pwl(0 0 {t1+4*tbit+49n} 0 {t1+4*tbit+49n+200p} {vdd} {t1+4*tbit+57n} {vdd} {t1+4*tbit+57n+200p} 0)
+vwin5 win5 0 pwl(0 0 {t1+5*tbit+49n} 0 {t1+5*tbit+49n+200p} {vdd} {t1+5*tbit+57n} {vdd} {t1+5*tbit+57n+200p} 0)
+vwin6 win6 0 pwl(0 0 {t1+6*tbit+49n} 0 {t1+6*tbit+49n+200p} {vdd} {t1+6*tbit+57n} {vdd} {t1+6*tbit+57n+200p} 0)
+vwin7 win7 0 pwl(0 0 {t1+7*tbit+49n} 0 {t1+7*tbit+49n+200p} {vdd} {t1+7*tbit+57n} {vdd} {t1+7*tbit+57n+200p} 0)
+vwin8 win8 0 pwl(0 0 {t1+8*tbit+49n} 0 {t1+8*tbit+49n+200p} {vdd} {t1+8*tbit+57n} {vdd} {t1+8*tbit+57n+200p} 0)
+vwin9 win9 0 pwl(0 0 {t1+9*tbit+49n} 0 {t1+9*tbit+49n+200p} {vdd} {t1+9*tbit+57n} {vdd} {t1+9*tbit+57n+200p} 0)
+vwin10 win10 0 pwl(0 0 {t1+10*tbit+49n} 0 {t1+10*tbit+49n+200p} {vdd} {t1+10*tbit+57n} {vdd} {t1+10*tbit+57n+200p} 0)
+s1 decision hold1 win1 0 capture
+s2 decision hold2 win2 0 capture
+s3 decision hold3 win3 0 capture
+s4 decision hold4 win4 0 capture
+s5 decision hold5 win5 0 capture
+s6 decision hold6 win6 0 capture
+s7 decision hold7 win7 0 capture
+s8 decision hold8 win8 0 capture
+s9 decision hold9 win9 0 capture
+s10 decision hold10 win10 0 capture
+chold1 hold1 0 1p
+chold2 hold2 0 1p
+chold3 hold3 0 1p
+chold4 hold4 0 1p
+chold5 hold5 0 1p
+chold6 hold6 0 1p
+chold7 hold7 0 1p
+chold8 hold8 0 1p
+chold9 hold9 0 1p
+chold10 hold10 0 1p
+
+* successive approximation of the trip point on the bottom plates, 8 lsb first and halving each trial.
+* cmp high means the input is below the trip point, so the next trial moves it up. each step is applied
+* on the rising edge that opens the next trial, as the controller sets the bottom plates.
+.param e1={t1+2*tbit} f1={t1+2*tbit+0.2n} e2={t1+3*tbit} f2={t1+3*tbit+0.2n} e3={t1+4*tbit} f3={t1+4*tbit+0.2n} e4={t1+5*tbit} f4={t1+5*tbit+0.2n} e5={t1+6*tbit} f5={t1+6*tbit+0.2n} e6={t1+7*tbit} f6={t1+7*tbit+0.2n} e7={t1+8*tbit} f7={t1+8*tbit+0.2n} e8={t1+9*tbit} f8={t1+9*tbit+0.2n} e9={t1+10*tbit} f9={t1+10*tbit+0.2n} e10={t1+11*tbit} f10={t1+11*tbit+0.2n}
+bsearch search 0 v = {lsb}/0.2n * (
++ 8*(2*v(hold1)/{vdd}-1)*(uramp(time-{e1})-uramp(time-{f1})) +
++ 4*(2*v(hold2)/{vdd}-1)*(uramp(time-{e2})-uramp(time-{f2})) +
++ 2*(2*v(hold3)/{vdd}-1)*(uramp(time-{e3})-uramp(time-{f3})) +
++ 1*(2*v(hold4)/{vdd}-1)*(uramp(time-{e4})-uramp(time-{f4})) +
++ 0.5*(2*v(hold5)/{vdd}-1)*(uramp(time-{e5})-uramp(time-{f5})) +
++ 0.25*(2*v(hold6)/{vdd}-1)*(uramp(time-{e6})-uramp(time-{f6})) +
++ 0.125*(2*v(hold7)/{vdd}-1)*(uramp(time-{e7})-uramp(time-{f7})) +
++ 0.0625*(2*v(hold8)/{vdd}-1)*(uramp(time-{e8})-uramp(time-{f8})) +
++ 0.03125*(2*v(hold9)/{vdd}-1)*(uramp(time-{e9})-uramp(time-{f9})) +
++ 0.015625*(2*v(hold10)/{vdd}-1)*(uramp(time-{e10})-uramp(time-{f10})))
+
+* after the search, a step of 2 mV for the gain and divider, then the input holds for the drift of xt
+vstep step 0 pwl(0 0 1.3u 0 1.3002u 2m)
+bcol col_source 0 v = {vin} + v(search) + v(step)
 rcol col_source col 100
 
-* cdac tracking the column throughout, so that its bottom plates carry the staircase
+* cdac tracking the column throughout, so that its bottom plates carry the search
 vrefp vrefp 0 1.4
 vrefn vrefn 0 0.6
 vsample sample_source 0 {vdd}
@@ -61,37 +110,65 @@ cw_lclk lclk 0 10f
 
 .control
 set num_threads=1
-save v(col) v(xt) v(xcomp.po) v(cmp) v(lclk) v(vcm) v(vbc)
-* a 1 ns step limit gave the offsets of 100 ps at fast over three mismatch samples, 2.9 times faster
-tran 100p 2.7u 0 1n
+save v(vdda) v(col) v(search) v(xt) v(xcomp.po) v(xcomp.vx) v(xcomp.vr) v(xcomp.x1) v(xcomp.x2) v(cmp) v(lclk) v(vcm) v(vbc)
++ v(hold1) v(hold2) v(hold3) v(hold4) v(hold5) v(hold6) v(hold7) v(hold8) v(hold9) v(hold10)
+tran 100p 2.5u 0 1n
 
-* trip point
+* trip point after the ten decisions, halfway between the last two trials
 meas tran vsampled find v(col) at=531.25n
-meas tran tdecide when v(cmp)=0.9 fall=last
-meas tran vdecided find v(col) at=tdecide
-let offset_lsb = (vdecided - 0.125m - vsampled)/0.78125m
+meas tran searched find v(search) at=1.25u
+meas tran last find v(hold10) at=1.25u
+let offset_lsb = searched / 0.78125m - 0.0078125 * (2 * last / v(vdda)[0] - 1)
 print offset_lsb
+if abs(offset_lsb) > 15
+  echo "error: the trip point lies at the edge of the search, 16 lsb from the sample"
+  quit 1
+end
 
-* common mode and cascode bias from bias_gen at the sample and at the decision
+* phi1 pedestal on xt and the preamp output it leaves at the sample, against its autozero level
+meas tran xt_zeroed find v(xt) at=499n
+meas tran xt_held find v(xt) at=530n
+meas tran po_zeroed find v(xcomp.po) at=499n
+meas tran po_sampled find v(xcomp.po) at=530n
+let pedestal_mv = (xt_held - xt_zeroed) * 1e3
+let po_shift_mv = (po_sampled - po_zeroed) * 1e3
+print pedestal_mv po_shift_mv
+
+* common mode and cascode bias from bias_gen at the sample and at the last decision
 meas tran vcm_sampled find v(vcm) at=531.25n
-meas tran vcm_decided find v(vcm) at=tdecide
+meas tran vcm_decided find v(vcm) at=1.1875u
 meas tran vbc_sampled find v(vbc) at=531.25n
 
-* latch delay on the decision closest to the trip point, clock edge at the pin to cmp
-meas tran first_edge when v(lclk)=0.9 rise=1
-let edge = first_edge + 62.5n*floor((tdecide - first_edge)/62.5n)
-let decision_ns = (tdecide - edge)*1e9
-print decision_ns
+* slowest latch decision of the ten, from the clock edge at the source to 0.8 v between x1 and x2; each
+* is looked for in its own half clock, so a latch that has not decided there voids the run
+let split = abs(v(xcomp.x1) - v(xcomp.x2))
+let k = 1
+let decision = vector(10)
+while k <= 10
+  let edge = 500n + (k + 0.5) * 62.5n
+  let stop = edge + 31.25n
+  meas tran crossing when split=0.8 rise=1 from=$&edge to=$&stop
+  let decision[k - 1] = (crossing - edge) * 1e9
+  let k = k + 1
+end
+let latch_ns = vecmax(decision)
+print latch_ns
 
-* gain and divider over the first step, read before leakage moves xt and just before the latch evaluates
-meas tran col_sampled find v(col) at=620n
-meas tran col_step find v(col) at=780n
-meas tran xt_sampled find v(xt) at=620n
-meas tran xt_step find v(xt) at=780n
-meas tran po_sampled find v(xcomp.po) at=620n
-meas tran po_step find v(xcomp.po) at=780n
-let divider_k = (xt_step - xt_sampled)/(col_step - col_sampled)
-let gain = -(po_step - po_sampled)/(xt_step - xt_sampled)
+* gain and divider over the 2 mV step, taken before leakage moves xt further
+meas tran col_before find v(col) at=1.29u
+meas tran col_after find v(col) at=1.45u
+meas tran xt_before find v(xt) at=1.29u
+meas tran xt_after find v(xt) at=1.45u
+meas tran po_before find v(xcomp.po) at=1.29u
+meas tran po_after find v(xcomp.po) at=1.45u
+let divider_k = (xt_after - xt_before) / (col_after - col_before)
+let gain = -(po_after - po_before) / (xt_after - xt_before)
 print divider_k gain
+
+* droop of the held top plate with the latch idle
+meas tran xt_start find v(xt) at=1.5u
+meas tran xt_end find v(xt) at=2.5u
+let xt_drift_mv_us = (xt_end - xt_start) * 1e3
+print xt_drift_mv_us
 .endc
 .end

@@ -9,6 +9,8 @@ crep colr 0 1p
 
 * the replica's fd is servoed so that colr sits on the target, so a dc sweep of vtarget reads each fd
 * level in one point. a sweep of fd itself solved the whole column at hundreds of points.
+* the servo is bounded to 0 to vpix: a linear gain of 1e7 drove the pixel far outside its range during
+* newton steps, and the operating point of the whole deck failed at ff, 1.62 v, -40 c
 vtarget target 0 1
 vrise rise target 0
-erep fdr 0 rise colr 1e7
+brep fdr 0 v = {vpix} * (0.5 + 0.5 * tanh(1e5 * (v(rise) - v(colr))))

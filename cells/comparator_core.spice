@@ -26,14 +26,15 @@ xi6 PHI1E PHI1D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 * t-switch, middle held at vcm while open
 xs1 PO PHI1D AZM VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * switch, l 0.15: wide for phase margin, its charge goes to po
-xs2 AZM PHI1 XT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* switch, l 0.15: 60 degrees at slow with cap-high c1, small for k and the pedestal
+xs2 XT PHI1 AZM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.32 as=0.64 pd=2.64 ps=5.28
+* switch, l 0.15: 60 degrees at slow with cap-high c1, two fingers so that xt has one small diffusion
 xs3 AZM PHI1E VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * switch, l 0.15: minimum size, holds the middle node
 
-* dummy on xt takes back xs2's charge, less what phi1b's wiring couples into xt in the layout
-xs4 XT PHI1B XT VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-* dummy, l 0.15: 0.6 um leaves the extracted core's pedestal at -1.5 mV at tt
+* xs2's charge is taken back by a gate capacitor on xt driven from phi1b, not by a dummy switch, because
+* each n diffusion on xt leaks about 5 pa/um2 at ff and 105 c and a dummy's two diffusions tripled the droop
+xs4 PHI1B XT PHI1B VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* minimum size: with the phi1b wiring beside xt it leaves the extracted core's pedestal within 3 mv
 .ends comparator_autozero
 
 .subckt comparator_sample PO VX VCM PHI2 VSS

@@ -229,9 +229,9 @@ def test_schematic_input_device_moves_to_the_gate_port():
     assert header[2:] == ["xt", "cmp", "vcm", "vbc", "phi1", "phi2", "lclk", "vdda", "vss", "xg"]
     lines = {words[0]: words for words in device_lines(broken, "comparator_core_broken")}
     assert lines["xxpreamp_xm1"][1:5] == ["xpreamp_n1", "xg", "vss", "vss"]
-    # the switch and its dummy stay on xt, the cascode on the preamp's own node
-    assert lines["xxautozero_xs2"][1:4] == ["xautozero_azm", "phi1", "xt"]
-    assert lines["xxautozero_xs4"][1:4] == ["xt", "xautozero_phi1b", "xt"]
+    # the switch and the gate capacitor that takes back its charge stay on xt, the cascode on the preamp's own node
+    assert lines["xxautozero_xs2"][1:4] == ["xt", "phi1", "xautozero_azm"]
+    assert lines["xxautozero_xs4"][1:4] == ["xautozero_phi1b", "xt", "xautozero_phi1b"]
     assert lines["xxpreamp_xm2"][1:4] == ["po", "vbc", "xpreamp_n1"]
     # both copies of comparator_sample, each on its own nets
     assert lines["xxsample_xc2"][1:3] == ["vx", "po"]
@@ -245,7 +245,9 @@ def test_flat_core_moves_every_finger():
     assert sum(element.size("w") for element in gates) == pytest.approx(8.0)
     lines = device_lines(broken, "comparator_core_broken")
     assert sum(words[2] == "xg" for words in lines) == 10
-    assert not [words for words in lines if words[0][0] == "x" and words[2] == "xt"]
+    # only the gate capacitor, its channel on phi1b, keeps a gate on xt
+    left = [words for words in lines if words[0][0] == "x" and words[2] == "xt"]
+    assert [words[1] == words[3] == "xautozero_phi1b" for words in left] == [True]
     # the wire capacitors on xt stay on the switch side
     assert ["cw0", "xt", "0", "1.3e-15"] in lines
 

@@ -155,7 +155,7 @@ def test_flat_core_grouped_as_its_schematic():
         origin += [blocks[path]] * (int(fingers[0].split("=")[1]) if fingers else 1)
     flat = noise.core_blocks(noise.core_devices((CASES / "comparator_core_flat.spice").read_text()))
     placed = {path: block for path, block in flat.items() if not path.startswith("cw")}
-    assert len(placed) == len(origin) == 66
+    assert len(placed) == len(origin) == 67
     for index, block in enumerate(origin):
         assert placed[f"x{index}"] == block, f"x{index}"
 
@@ -165,8 +165,8 @@ def test_latch_input_of_schematic_and_flat_core():
     assert list(schematic) == ["xl2"]
     assert noise.probe("xl2", schematic["xl2"], "gm") == "@m.xcomp.xl2.msky130_fd_pr__nfet_01v8_lvt[gm]"
     flat = noise.latch_inputs(noise.core_devices((CASES / "comparator_core_flat.spice").read_text()))
-    assert list(flat) == ["x40", "x41"]
-    assert noise.probe("x41", flat["x41"], "id") == "@m.xcomp.x41.msky130_fd_pr__nfet_01v8_lvt[id]"
+    assert list(flat) == ["x41", "x42"]
+    assert noise.probe("x42", flat["x42"], "id") == "@m.xcomp.x42.msky130_fd_pr__nfet_01v8_lvt[id]"
 
 
 def test_probe_of_a_plain_mos_card():
@@ -251,7 +251,7 @@ def test_write_deck_fills_the_latch_probes(tmp_path):
     lines = (tmp_path / "noise.spice").read_text().splitlines()
     assert lines[:4] == ["title", '.include "/kit/header.spice"', '.include "/cells.spice"',
                          f'.include "{template.parent / "pixel.spice"}"']
-    gm = ["@m.xcomp.x40.msky130_fd_pr__nfet_01v8_lvt[gm]", "@m.xcomp.x41.msky130_fd_pr__nfet_01v8_lvt[gm]"]
+    gm = ["@m.xcomp.x41.msky130_fd_pr__nfet_01v8_lvt[gm]", "@m.xcomp.x42.msky130_fd_pr__nfet_01v8_lvt[gm]"]
     current = [name.replace("[gm]", "[id]") for name in gm]
     assert lines[5] == "save v(lclk) " + " ".join(gm + current)
     assert lines[6] == "let gm_input = " + " + ".join(gm)

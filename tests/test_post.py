@@ -222,3 +222,19 @@ def test_wake_prints_the_figures_and_fails_on_an_overlapped_drdy(tmp_path, monke
     with pytest.raises(ValueError, match="overlapped"):
         post.wake()
     assert "overlapped_drdy = 1" in capsys.readouterr().out
+
+
+def test_operating_point_refuses_the_transient_fallback(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                   "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n"
+                   "Note: Transient op finished successfully\n")
+    with pytest.raises(SystemExit):
+        post.operating_point(log)
+
+
+def test_operating_point_takes_a_stepped_solution(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                   "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n")
+    post.operating_point(log)

@@ -1,8 +1,9 @@
 """Phase margin of the autozero loop by Tian's method, on the schematic or an extracted comparator core.
 
 The core's netlist is flattened as the extractor does (x1/n becomes x1_n), and the gate of every
-device on XT is moved to a new port, so that the probe in the bench sits between XT and the gate
-and the gate's load stays on the gate side.
+transistor on XT is moved to a new port, so that the probe in the bench sits between XT and the gate
+and the gate's load stays on the gate side. A MOS capacitor on XT (drain and source on one net) is part
+of XT's load and stays there.
 
 env PYTHONPATH=python python3 -m weir.azloop bench/az_loop.spice
 """
@@ -159,7 +160,8 @@ def gates_on(devices, node):
     pieces = [element.name for element in devices if is_mos(element) and re.fullmatch(rf"{re.escape(node)}__\w+", element.nodes[1])]
     if pieces:
         raise ValueError(f"gates on pieces of {node} ({', '.join(pieces[:3])}): a resistive extraction needs a probe at each piece")
-    return [element for element in devices if is_mos(element) and element.nodes[1] == node]
+    return [element for element in devices
+            if is_mos(element) and element.nodes[1] == node and element.nodes[0] != element.nodes[2]]
 
 
 def input_device(gates):
@@ -309,7 +311,7 @@ def read_netlist(path, depth=0):
     return "\n".join(lines)
 
 
-FAILURES = r"error|timestep too small|simulation\(s\) aborted|could not find a valid modelname"
+FAILURES = r"error|timestep too small|simulation\(s\) aborted|could not find a valid modelname|source stepping failed|transient op started"
 
 
 def run_ngspice(folder, name, outputs, failures=FAILURES):

@@ -15,8 +15,11 @@ RESS = {"high": "high", "low": "low", None: "nom"}
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise RuntimeError("PDK_ROOT is not set")
-    return Path(root) / "sky130A"
+        raise RuntimeError("PDK_ROOT is unset: point it at the folder that holds sky130A")
+    kit = Path(root) / "sky130A"
+    if not (kit / "libs.tech" / "ngspice" / "sky130.lib.spice").is_file():
+        raise RuntimeError(f"PDK_ROOT={root} holds no sky130A")
+    return kit
 
 
 def corners(path=LIMITS):

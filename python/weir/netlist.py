@@ -8,11 +8,23 @@ import os
 import sys
 from pathlib import Path
 
-CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SUPPLIES = {"VPWR": "VDDD", "VPB": "VDDD", "VGND": "VSS", "VNB": "VSS"}
 
 
-def cell_ports(path=CELLS):
+def cell_library():
+    """The kit's standard-cell netlist under PDK_ROOT, which must be set and hold sky130A."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SystemExit("PDK_ROOT is unset: point it at the folder that holds sky130A")
+    path = Path(root) / CELLS
+    if not path.is_file():
+        raise SystemExit(f"PDK_ROOT={root} holds no sky130A (no {CELLS})")
+    return path
+
+
+def cell_ports(path=None):
+    path = path or cell_library()
     ports = {}
     with open(path) as handle:
         for line in handle:
@@ -60,7 +72,7 @@ def write(json_path, top, out_path):
     for instance, cell in sorted(module["cells"].items()):
         kind = cell["type"]
         if kind not in library:
-            raise ValueError(f"{instance}: {kind} is not a cell of {CELLS.name}")
+            raise ValueError(f"{instance}: {kind} is not a cell of {Path(CELLS).name}")
         nodes = []
         for pin in library[kind]:
             if pin in SUPPLIES:
@@ -81,11 +93,11 @@ def write(json_path, top, out_path):
     return count
 
 
-def transistors(spice_path, cells_path=CELLS):
+def transistors(spice_path, cells_path=None):
     """Transistor count of a netlist of standard cells."""
     per_cell = {}
     current = None
-    with open(cells_path) as handle:
+    with open(cells_path or cell_library()) as handle:
         for line in handle:
             low = line.lower()
             if low.startswith(".subckt"):

@@ -153,7 +153,7 @@ def core_blocks(devices):
     """The block of each device, from its connections.
 
     reference: a channel or terminal on the dummy's nets PODUMMY and VR
-    switches: a gate on a phase or its inverters, or a terminal on VX
+    switches: a gate or a whole channel on a phase or its inverters, or a terminal on VX
     preamp: a gate on XT or VBC, or a terminal on PO or XT
     latch_reset: the rest
     """
@@ -168,7 +168,7 @@ def core_blocks(devices):
             channel, gate = {element.nodes[0], element.nodes[2]}, element.nodes[1]
             if channel & {"podummy", "vr"}:
                 block = "reference"
-            elif gate in phases:
+            elif gate in phases or channel <= phases:
                 block = "switches"
             elif gate in ("xt", "vbc"):
                 block = "preamp"

@@ -1,6 +1,7 @@
 """Figures of the whole-column benches, from the tables their decks write in $SIGNOFF_DIR.
 
 python3 -m weir.post BENCH
+python3 -m weir.post op      only the check of the deck's operating point
 """
 
 import math
@@ -37,6 +38,20 @@ def supply():
     if not value:
         raise RuntimeError("SIGNOFF_VDD is not set")
     return float(value)
+
+
+# ngspice's words when every stepping method failed and it fell back to a transient operating point
+FAILED_OPERATING_POINT = ("source stepping failed", "Transient op started")
+
+
+def operating_point(log=None):
+    """Refuses a run whose deck reached its operating point only through ngspice's transient fallback."""
+    path = log or folder() / "run.log"
+    text = path.read_text(errors="replace")
+    for words in FAILED_OPERATING_POINT:
+        if words in text:
+            raise SystemExit(f"{path}: the operating point failed ('{words}')")
+    print("operating point converged")
 
 
 def column(name):
@@ -238,7 +253,14 @@ def wake():
         raise ValueError("DRDY was asserted for a frame that power-down overlapped")
 
 
-BENCHES = {"levels": levels, "step": step, "wake": wake}
+def checked(bench):
+    def run():
+        operating_point()
+        bench()
+    return run
+
+
+BENCHES = {"levels": checked(levels), "step": checked(step), "wake": checked(wake), "op": operating_point}
 
 
 def main(argv):
