@@ -50,4 +50,16 @@ xpd VSS VSS VCM VCM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1
 * equal diodes in their own wells put vcm at half the supply, 0.37 ua at fast
 xcm VSS VCM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * about 1.7 pf decoupling
+
+* common mode while converting
+* after release c2 and the bridge take about 90 fc from vcm as po falls from vdda, and the divider above takes
+* microseconds to restore it. this one is off in power-down and restores vcm in 75 ns at slow.
+xwu vcmu PDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* switch, l 0.25: at l 0.15 its leakage lifted vcm by 24 mv in power-down at fast
+xpu2 VCM VCM vcmu vcmu sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* gm/id 12 at slow to 3 at fast, l 4: 0.9 ua for 75 ns on vcm at slow, 5.6 ua at tt, 13 ua at fast
+xpd2 vcmd vcmd VCM VCM sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* gm/id 12 at slow to 3 at fast, l 4: equal to xpu2, so vcm stays at half the supply
+xwd vcmd pdab VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* switch, l 0.15: 10 mv at 13 ua at fast, as xwu
 .ends
