@@ -42,6 +42,15 @@ Wrong codes from the default integration
    999) at reltol 1e-5 as at 1e-4, in 1.8 times the CPU time (2544 s against 1408 s, commit fe747c4,
    schematic).
 
+Operating point at ff, 1.62 V, -40 C
+   At that crossing every stepping method failed for the whole column with the replica, and ngspice fell
+   back to a transient operating point, which in the wake deck had not finished after ten minutes. The
+   column alone and the replica alone each converged. The replica's servo was a linear source of gain
+   1e7 on FD, which Newton steps drove far outside the pixel's range while the column was still unsolved.
+   The servo is now bounded to 0 to vpix by a tanh of gain 1e5 at its centre, COL stays within 14 uV of its
+   target, and both the dc search and the transient's operating point converge by gmin stepping there
+   (a 40 ns wake deck in 25 s). Every deck's post script refuses a run whose log shows the fallback.
+
 Whole-column run time
    A controller-only transient of 3 us at a 0.1 ns step took 12 minutes. Of a 0.5 us run, 77 s went to
    expanding and parsing the kit's device subcircuits and 58 s per microsecond to the analysis. The benches
@@ -99,6 +108,15 @@ Flicker noise of a short diode
 Sink cascode out of saturation at the fast corner
    With the VBNC diode at L = 10 um the cascode lost saturation at COL = 0.6 V on the fast corner (-10 mV of
    margin). The diode is now 9 um long and the cascode 8 um wide.
+
+VCM after release
+   In the wake bench VCM stood 23 to 27 mV below its final level at the first sample after release and
+   settled over microseconds, and the code at fast moved from 464 to 465 in the third frame. With VCM held
+   ideal every code read 465. About 0.6 us after release PO falls from VDDA to its autozero level, C2 and the
+   bridge reset take about 90 fC from VCM, and the divider of 0.37 uA needs about 1 us at fast and several
+   at slow to restore the 51 mV. A second divider of the same diodes at 5 um by 4 um is on while converting
+   and restores VCM in about 75 ns at slow. VCM is then steady from the first sample at tt, slow and fast,
+   at 0.81 V at slow where it read 0.75 V, and power at tt rises by about 10 uW.
 
 Decoupling the preamp cascode gate
    A MOS capacitor of about 0.85 pF on VBC took the bias generator's noise term at 105 C from 160 to 70 uV,
@@ -306,6 +324,39 @@ Offset at the fast corner on the extracted core
    schematic), because XT carries 4.5 fF more, and VX and VR carry 59 fF against 45 fF on the schematic
    (noise bench, tt), so the latch's own offset is divided by less. The remedy is in the layout: a compact
    latch beside C2 and shorter XT, VX and VR wiring. The row stays open.
+
+XT droop at 105 C
+   At the fast corner the held top plate fell 0.32 mV/us on the extracted core (0.21 mV/us on the schematic)
+   and 0.01 to 0.03 mV/us at tt and slow. A dc deck of each device on XT at the held voltages found junction
+   leakage, not channel or gate current: at ff and 105 C the kit's n diffusion leaks about 5 pA/um2 of area and
+   0.9 pA/um of sidewall, so the PHI1 switch's XT side (5.8 pA on the schematic) and the dummy switch with both
+   ends on XT (5.1 pA, and 1.2 um2 with 10 um of edge in the extraction) discharged about 60 fF. The PHI1
+   switch is now two fingers with XT on their shared middle diffusion (0.32 um2), and the dummy is replaced
+   by an lvt NMOS gate on XT whose channel is PHI1B, so no other diffusion touches XT. The droop at fast is
+   -0.036 mV/us on the extracted core over 20 mismatch samples, and +0.003 and -0.006 mV/us at tt and slow.
+
+Pedestal of the gate capacitor
+   Sized on the schematic at 1 um by 0.5 um, the gate capacitor left a pedestal of +3.6, +6.3 and 0 mV at
+   tt, slow and fast, and up to +10.1 mV at the 1.62 V crossings, because its charge follows XT minus its
+   threshold while the switch's follows VDDA. At 0.84 um by 0.25 um the schematic gave -1.6 to -13.8 mV, but
+   the extracted core gave +9.4 mV at every corner with PO 176 to 191 mV below its autozero level and a gain of
+   17.1 at fast, because the PHI1B wiring beside XT adds 0.57 fF. Without the capacitor the extracted pedestal
+   is -20.5, -12.6 and -30.9 mV, which leaves PO up to 0.5 V above its autozero level and the gain at 13.6.
+   At the minimum size (0.42 um by 0.15 um) it is +1.2, +3.1 and -1.2 mV, PO sits 24 mV below, 59 mV below
+   and 22 mV above its autozero level, and the gain is 19.9, 20.3 and 18.5 (offset bench, one run each).
+
+Offset found after the sample
+   The offset bench ran a staircase of 32 quarter-millivolt steps from 4 mV below the sample and found the
+   trip 1.2 to 2.3 us after it, so the XT droop of 0.34 mV/us at fast entered the figure. The bench now
+   searches the trip by successive approximation in the ten trials of a frame, 8 LSB first and a 64th of
+   an LSB last, and the D0 decision is taken 656 ns after the sample. On the drawn core of the last full run
+   and the same 20 seeds, mean plus three sigma went from 2.73 to 2.79 LSB at tt, from 2.36 to 2.41 LSB at
+   slow and from 5.31 to 4.16 LSB at fast (mean 0.60, sigma 1.19). With the droop cut (the core of this
+   change, whose mismatch draws differ because its device list does) it is 3.14, 2.62 and 4.21 LSB, the mean
+   at fast 0.11 and the sigma 1.37. What is left at fast is the latch's own offset divided by A k = 18.5 x
+   0.61, where tt has 19.8 x 0.68 and the latch pair runs at a higher overdrive. The redraw must raise k with
+   short XT, VX and VR wiring, match the latch (equal diffusions, one well, dummies) and lower the latch
+   pair's overdrive at fast with a reset level from a replica of the preamp's autozero level.
 
 
 Column model

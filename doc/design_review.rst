@@ -401,6 +401,165 @@ last column were made after the review.
        bench checks PD in every phase of a frame with that rule.
      - logic in the full run at 563a113: logic.failures 0.
 
+Review of the drawn core in the column
+--------------------------------------
+
+The landing that drew comparator_core and put its extraction in the column was read against the
+specification by a reviewer who had no part in it, from its netlists, benches, layout script and the tables
+of a full run, with short runs of the offset bench at fast and tt. Cases S-2 to S-5 (a core that fits the
+column, latch matching, the divider at the latch and VX inside the rails) are for the redraw of the core and
+stand in signoff/pending. The covering runs below are named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by, result
+   * - S-1
+     - At fast (ff, 1.98 V, 105 C) with PHI1 open XT fell 0.32 mV/us, PO rose 5.9 mV/us and VX - VR drifted
+       3.4 mV/us with the latch idle. The offset bench's staircase found its trip 1.2 to 2.3 us after the
+       sample, later than the D0 trial, so the droop entered the figure (5.31 LSB at fast).
+     - serious
+     - The droop is junction leakage of the n diffusions on XT, about 5 pA/um2 and 0.9 pA/um of edge at ff and
+       105 C: 5.8 pA from the PHI1 switch's XT side and 5.1 pA from the dummy switch in a dc deck of each
+       device. The PHI1 switch is two fingers with XT on their middle diffusion and the dummy is a gate
+       capacitor with its channel on PHI1B. The offset bench searches the trip in the ten trials of a
+       frame, the D0 decision 656 ns after the sample, to a 64th of an LSB, and prints the droop.
+     - offset in RUN_OFFSET: XT droop -0.036 mV/us at fast (0.003 at tt, -0.006 at slow), offset 3.14, 2.62 and
+       4.21 LSB at tt, slow and fast. The new bench on the drawn core of the last full run and its 20 seeds:
+       2.79, 2.41 and 4.16 LSB against the staircase's 2.73, 2.36 and 5.31.
+   * - S-6
+     - VCM settles over microseconds after release, and the code at fast moves from 464 to 465 with it.
+     - moderate
+     - The drift is the bias coming back, not the conversions' own load. About 0.6 us after release PO falls
+       from VDDA to its autozero level, C2 takes 46 fC and the bridge reset 43 fC from VCM, and VCM drops
+       51 mV (fast), 0.35 us before the first sample. The divider of 0.37 uA at fast restores it with a time
+       constant near 1 us, and of several microseconds at slow. With VCM held ideal at 0.973 V all six codes at
+       fast read 465, so the drift moved the code. A second divider of the same diodes, 5 um by 4 um and
+       switched off in power-down, restores VCM in about 75 ns at slow and holds it at half the supply.
+     - wake on the extracted core of the tree before this change, one run each: VCM 0.9503 to 0.9729 V and codes
+       464, 464, 465, 465, 465, 465 at fast, all 465 with VCM ideal. With the second divider VCM is 0.8975 V at
+       every sample at tt, 0.8062 then 0.8075 V at slow and 0.9880 V at fast, every code steady, pd_current at
+       fast 0.9924 uA and power at tt 166.7 uW. The full run: RUN_WAKE.
+   * - S-7
+     - The stepped conversions at fast read 26.5 codes for a 19.87 mV step (103.5%), one code more than
+       tt's, and the cause was not separated.
+     - moderate
+     - The extra code is the comparator's. A step after PHI1 falls leaves PO at the sample lower by A k times
+       the step (0.353 V against 0.561 V at fast). The autozero level at fast is low (XT = PO = 0.567 V) and VBC
+       is 1.03 V, so the cascode leaves saturation below a PO of about 0.45 V, the gain falls from 18.5 to 14.6,
+       and the latch's kickback reaches XT through the input device (0.76 mV against 0.15 mV). The trip of the
+       stepped frames moves 1.04 LSB, where tt's moves 0.06 LSB. A wider VBC diode mends it at a cost of 4 to 9%
+       of gain at fast, where the offset already misses, so the choice waits for the redraw, which also moves
+       the latch's reset level.
+     - step on the extracted core of e004c7a, one run each: 103.52% at fast, 99.61% at tt; the same step 200 ns
+       before PHI1 falls reads 25, 26, 26 and 25 codes (99.6%); the VBC diode at 3 um reads 101.56% at fast and
+       97.66% at slow, at 3.5 um 100.59% at fast. A per-decision trace of XT, PO and VX - VR found the stepped
+       frames departing at D1.
+   * - S-8
+     - make deps ran pip on the system python, which stops with externally-managed-environment where
+       python3 is the distribution's own.
+     - moderate
+     - Every Python step runs in a virtual environment under build/venv, which make deps creates and the
+       benches' commands call. .ci/run installs the distribution's venv package where python3 lacks it, and
+       it, the Makefile and python/weir/netlist.py stop with a clear error when PDK_ROOT is unset or holds no
+       sky130A. make convert prints the eight levels with their codes.
+     - S8_COVER
+   * - S-9
+     - At ff, 1.62 V, -40 C with res and cap low the whole column's operating point failed (gmin and source
+       stepping) and the transient fallback did not finish in the wake and step benches.
+     - serious
+     - The crossing is in bench/crossings.toml as fast_cold_low. The replica's servo on FD, a linear source of
+       gain 1e7, is bounded to 0 to vpix by a tanh, which keeps Newton's steps inside the pixel's range, and
+       the operating point then converges by gmin stepping. Each deck's post script refuses a run whose log
+       shows the fallback, and make crossings runs every column bench.
+     - S9_COVER
+
+Review of the XT leakage cut and the offset search
+--------------------------------------------------
+
+The changed autozero switch (the PHI1 switch in two fingers and the gate capacitor in place of the dummy),
+the offset bench's search and the bounded replica servo were given to one reviewer who had no part in them,
+with the specification. It ran the offset bench and decks of its own on the schematic at every corner and
+crossing, with 20 mismatch samples at fast and slow. It found the droop cut (-0.053 mV/us at fast on the
+schematic, of which gmin gives 0.011), the bench's polarity, capture times, step and bracket sound, and the
+servo within 14 uV of its target at every corner with FD between 1.37 and 2.82 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by, result
+   * - X-1
+     - The gate capacitor first drawn at 1 um by 0.5 um takes back a charge that follows XT minus its
+       threshold, not VDDA, so the pedestal is +4.7 to +10.1 mV at every 1.62 V corner and PO falls up to
+       195 mV below its autozero level, which raises VX in the bit trials (2.487 V at tt in vx_swing on the
+       schematic, 2.224 V before).
+     - serious
+     - The capacitor is sized on the extracted core, where the PHI1B wiring beside XT adds 0.57 fF: at the
+       minimum size (0.42 um by 0.15 um) the extracted pedestal is +1.2, +3.1 and -1.2 mV at tt, slow and fast,
+       close to the -1.4 and -0.8 mV of the drawn core before it. The offset bench prints the pedestal and
+       PO's shift from its autozero level at every corner.
+     - offset in RUN_OFFSET: pedestal 0.9 to 1.6 mV at tt, 2.8 to 3.3 at slow and -1.5 to -0.7 at fast over
+       20 samples, PO 18 to 32 mV below, 54 to 64 mV below and 14 to 28 mV above its autozero level.
+       vx_swing: VX_SWING.
+   * - X-2
+     - The decision time ran to 0.8 V between the latch outputs, not to CMP as before, and a search for it
+       that fails in one trial kept the previous trial's value.
+     - minor
+     - The figure is named latch_ns and each search is bounded to its own half clock, so a latch that has
+       not decided there voids the run.
+     - offset in RUN_OFFSET: latch_ns 1.75 to 2.20 ns at tt, 4.60 to 7.21 ns at slow, 1.31 to 1.49 ns at fast.
+   * - X-3
+     - An offset beyond the search's 16 LSB is clipped without a flag.
+     - minor
+     - The deck stops with an error when the trip lies beyond 15 LSB.
+     - offset in RUN_OFFSET: the largest of 60 samples is 4.0 LSB.
+
+Review of the converting VCM divider
+------------------------------------
+
+The second VCM divider of bias_gen was given to one reviewer who had no part in it, with the specification.
+It ran pd_current at fast, power at tt and wake at slow, fast and fast_passives_high with the change on the
+extracted core, and decks of bias_gen alone at every corner with 20 mismatch seeds, from a long power-down
+and from a supply ramp. It found power-down current unchanged (0.992 uA at fast), power at tt 167.8 uW,
+wake-up 0.954 us with every code steady, the mismatch between the two dividers within 5.5 mV of 20 seeds,
+VCM's steps at the PDA edges under 6 mV and its start-up within 1.5 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by, result
+   * - V-1
+     - PDA rises with PD, so the second divider turns off just as PO returns to VDDA and C2 and the bridge give
+       their charge back to VCM, which only the weak divider takes away: VCM reaches 1.030 V at fast and 1.044 V
+       at fast_passives_high in power-down, above the plan's 1.0 V.
+     - minor
+     - None. Nothing converts in power-down, and VCM is back at its converting level before the first sample
+       after release. The datasheet gives the plan's range for conversion only.
+     - wake at fast and fast_passives_high in the review: no code moves, wake-up 0.954 us.
+   * - V-2
+     - VCM is half the supply, so at 1.62 V it is only about 4 mV above the plan's 0.8 V floor: 0.8038 V at its
+       lowest within frames at slow, with a sigma of 1.5 mV over 20 seeds (0.799 V at three sigma by adding
+       the two, which no run simulated together).
+     - minor
+     - None in this change. The redraw takes the latch's reset level from a replica of the preamp's autozero
+       level, and VCM's range is set again with it (vcm_level in signoff/pending).
+     - wake at slow in the review: every code steady, VCM 0.8045 V at the first sample.
+
 Changes to the plan since the review
 ------------------------------------
 

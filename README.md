@@ -72,19 +72,21 @@ The pixel's own follower noise is not in the noise figure and is printed apart b
 
 ## Use
 
-Two commands do all the set-up on a machine with the tools below. The first builds the gm/ID tables, the
-controller netlist and the layout of comparator_core, and converts eight DC levels on the whole column at the
-typical corner, printing the codes.
+Two commands do all the set-up on a machine with the tools below. The first builds the Python environment,
+the gm/ID tables, the controller netlist and the layout of comparator_core, converts eight DC levels on the
+whole column at the typical corner and prints each level with its code.
 The second runs the tests: the Python cases, then `signoff run` on every configuration in signoff/.
 
     make convert
     make check
 
 The project needs ngspice, Yosys (with read_slang), Icarus Verilog, Verilator, Magic, Netgen, KLayout,
-OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, pytest, gdstk
-and matplotlib (installed by `make deps`), and `signoff`, the sign-off command of this machine. `signoff run` ends with
-one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed
-in signoff/pending, which `make check` prints first.
+OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT` (which must be set; the build stops
+when it is unset or holds no sky130A), Python 3 with its venv module, and `signoff`, the sign-off command of this
+machine. `make deps` makes a virtual environment in build/venv and installs numpy, pytest, gdstk and matplotlib
+there, and every Python step and bench script runs from it, so a distribution's own python3 serves. `signoff run`
+ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed
+is listed in signoff/pending, which `make check` prints first.
 
 Outside CI, `make density` converts a slow ramp of 24576 conversions on the model at each corner, with the
 model parameters of the last full run in build/signoff/weir, and writes the code-density DNL and INL to
@@ -158,13 +160,13 @@ common centroid and C2 beside its dummy, with VX and VR wired alike.
 | convert_tt, convert, inl | bench/levels.spice | levels.code_error_max_lsb, levels.inl_max_lsb | python/weir/post.py levels |
 | step_capture | bench/step.spice | step.capture_pct | python/weir/post.py step |
 | none (the step downward) | bench/step_falling.spice | step_falling.capture_pct | python/weir/post.py step (`signoff sim` only) |
-| offset | bench/offset.spice | offset.offset_lsb | |
+| offset | bench/offset.spice | offset.offset_lsb, with pedestal_mv, po_shift_mv, latch_ns, divider_k, gain and xt_drift_mv_us | python/weir/post.py op |
 | noise | bench/noise.spice | noise.vn_uv | python/weir/noise.py (runs the deck) |
 | wakeup, wakeup_1us | bench/wake.spice | wake.wakeup_us | python/weir/post.py wake |
-| pd_current | bench/pd_current.spice | pd_current.ivdda_ua | |
-| power | bench/power.spice | power.p_uw | |
-| c1 | bench/cdac.spice | cdac.c1_ff | |
-| c2 (both configurations) | bench/c2.spice | c2.c2_ff | |
+| pd_current | bench/pd_current.spice | pd_current.ivdda_ua | python/weir/post.py op |
+| power | bench/power.spice | power.p_uw | python/weir/post.py op |
+| c1 | bench/cdac.spice | cdac.c1_ff | python/weir/post.py op |
+| c2 (both configurations) | bench/c2.spice | c2.c2_ff | python/weir/post.py op |
 | az_phase_margin | bench/az_loop.spice | az_loop.pm_deg | python/weir/azloop.py (runs the deck) |
 | reset_test | rtl/reset_tb.sv in Icarus | reset.unknown_outputs | |
 | model_match | bench/model_cdac.spice, bench/model_core.spice, bench/model_column.spice, bench/levels.spice | model.match_max_lsb | python/weir/model.py match (runs the decks and the model) |
@@ -175,8 +177,11 @@ common centroid and C2 beside its dummy, with VX and VR wired alike.
 
 The two step decks set their pedestals and the sign of the step and share bench/step_frames.spice. The whole-column decks share bench/harness.spice, which runs them in gear integration with KLU at the reltol
 that each deck sets (3e-4), and bench/replica.spice, which finds the floating-diffusion level for each column voltage on a replica of the
-follower, sink and bias. `make crossings` runs the block benches, levels and vx_swing at the corners of bench/crossings.toml outside
-CI; doc/crossings.rst records the results.
+follower, sink and bias. The offset deck autozeroes and samples at a DC level and then searches the trip point by successive
+approximation in the ten trials of a frame (8 LSB first, a 64th of an LSB last, the D0 decision 656 ns after the sample). Every
+deck's post script refuses a run whose log shows that ngspice reached its operating point only through its transient fallback.
+`make -j2 crossings` runs every bench of the column at the corners of bench/crossings.toml outside CI; doc/crossings.rst records
+the results.
 
 Design choices that differ from the first plan are in doc/design_review.rst, and each design failure met on
 the way is in doc/design_notes.rst.
