@@ -1,4 +1,5 @@
 import math
+import re
 import subprocess
 from pathlib import Path
 
@@ -299,3 +300,10 @@ def test_numbers(word, value):
 def test_bad_numbers_fail(word):
     with pytest.raises(ValueError):
         azloop.number(word)
+
+
+def test_failures_skip_a_gmin_stepping_that_another_method_followed():
+    pattern = re.compile(rf"(?im)^.*({azloop.FAILURES}|{azloop.FAILED}).*$")
+    assert not pattern.search("Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\n")
+    assert pattern.search("Warning: source stepping failed\nNote: Transient op started\n")
+    assert pattern.search("meas tran crossing when split=0.8 rise=1 failed!\n")

@@ -312,6 +312,8 @@ def read_netlist(path, depth=0):
 
 
 FAILURES = r"error|timestep too small|simulation\(s\) aborted|could not find a valid modelname|source stepping failed|transient op started"
+# any failed step of a deck, but a gmin stepping that failed before another method converged is not one
+FAILED = r"(?<!gmin stepping )failed"
 
 
 def run_ngspice(folder, name, outputs, failures=FAILURES):

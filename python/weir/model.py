@@ -79,7 +79,7 @@ def write_deck(template, folder, header, netlist, name, replace=None):
 
 def simulate(template, folder, header, netlist, name, outputs=(), replace=None):
     write_deck(template, folder, header, netlist, name, replace)
-    azloop.run_ngspice(folder, name, outputs, azloop.FAILURES + "|failed")
+    azloop.run_ngspice(folder, name, outputs, azloop.FAILURES + "|" + azloop.FAILED)
     return (folder / f"{name}.log").read_text()
 
 

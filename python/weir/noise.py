@@ -359,7 +359,7 @@ def write_deck(template, folder, header, netlist, inputs):
 
 def simulate(folder):
     # a failed measure voids the estimate, so it counts as a failure here
-    azloop.run_ngspice(folder, "noise", OUTPUTS, azloop.FAILURES + "|failed")
+    azloop.run_ngspice(folder, "noise", OUTPUTS, azloop.FAILURES + "|" + azloop.FAILED)
 
 
 def report(figures, sampled, decision, temp_c):
