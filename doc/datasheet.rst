@@ -24,8 +24,8 @@ can be powered down between rows and wakes up within 1 us.
 
 Every figure in this datasheet names its source: the extracted layout (comparator_core drawn and extracted,
 the other blocks as schematics with estimated wire loads, the controller as the kit's cell transistors), the
-schematic, or the model. The full run at 563a113 is ``.ci/run`` in a fresh clone with an empty HOME on
-2026-12-25, with the circuits, benches, logic and layout of this tree.
+schematic, or the model. The full run at a971485 is ``.ci/run`` in a fresh clone with an empty HOME and only the
+distribution's python3 on PATH, on 2026-12-25, with the circuits, benches, logic and layout of this tree.
 
 Pins
 ----
@@ -147,7 +147,9 @@ Power-down and wake-up
 ----------------------
 
 PD asserts the internal power-down PDA at once. With PDA high, IREF is shunted to VSS, the bias lines are
-pulled to their rails and VCM is held, so the analog draws leakage only. DRDY is withheld for any frame in
+pulled to their rails and VCM is held by its weak divider, so the analog draws leakage only. While PDA is low
+a second, stronger divider holds VCM at half the supply against the charge that C2, the bridge reset and the
+PHI2 switches take from it. DRDY is withheld for any frame in
 whose clocks c0 to c14 PD was high. A PD edge in c15 comes after DOUT was loaded from finished decisions,
 so that code keeps its DRDY. On release, PDA falls through two flip-flops and the controller waits 8 more
 clocks, so the first frame starts (c0) at most 11 clocks after PD falls and its sample follows 4.5 clocks
@@ -157,10 +159,11 @@ lies within 1 LSB of the steady code. Its DRDY follows 10.5 clocks later.
 The wake bench (bench/wake.spice, the whole column with the extracted core) converts a steady level near code
 464, raises PD in c13 of a frame, releases it 15 ns after a rising clock edge and converts six more frames.
 The frame that PD overlapped gives no DRDY, and the first conversion after release is within 1 LSB of the
-steady code at every corner: wake-up is 0.954 us (limit 2 us, stretch 1 us), in the full run at 563a113 on the
-extracted core. At the first sample VCM lies 27 mV (tt and slow) and 23 mV (fast) below where it stands 5 us
-later, and the code at fast moves from 464 to 465 with it in the third frame, within the 1 LSB of the
-definition (case S-6 of the review, left to the next change).
+steady code at every corner: wake-up is 0.954 us (limit 2 us, stretch 1 us), in the full run at a971485 on the
+extracted core. VCM is 0.8970 V at every sample at tt, 0.8045 V at the first sample and 0.8059 V later at slow,
+and 0.9881 V at every sample at fast. At fast the first conversion reads 465 and the later ones 464, within the
+1 LSB of the definition. VCM's range of 0.8 to 1.0 V holds while the column converts. In power-down at fast it
+reaches 1.03 V, since C2 and the bridge give their charge back as PO returns to VDDA.
 
 .. image:: wakeup.png
 
@@ -192,7 +195,7 @@ Electrical characteristics
 
 Corners: tt is typical at 1.8 V and 27 C with the pixel at 3.3 V; slow is ss at 1.62 V and -40 C with wiring
 and capacitors high and the pixel at 3.0 V; fast is ff at 1.98 V and 105 C with wiring and capacitors low and
-the pixel at 3.6 V. Noise and SNDR are taken at 105 C. Every figure is from the full run at 563a113.
+the pixel at 3.6 V. Noise and SNDR are taken at 105 C. Every figure is from the full run at a971485.
 "Extracted core" means the whole column with comparator_core drawn and extracted, the other analog blocks as
 schematics and the controller as the kit's cell transistors; C1 is taken on the CDAC's schematic.
 
@@ -208,33 +211,39 @@ schematics and the controller as the kit's cell transistors; C1 is taken on the 
      - source
    * - code error against the ideal transfer, 8 levels (LSB)
      - at most 5.5
-     - 0.10
-     - 0.10
-     - 1.10
+     - 0.11
+     - 0.11
+     - 0.93
      - extracted core
    * - INL, distance from the best-fit line, 8 levels (LSB)
      - at most 1.5
      - 0.00
      - 0.00
-     - 0.00
+     - 0.46
      - extracted core
    * - step capture, 20 mV step 2 ns after PHI1 falls (%)
      - at least 95
      - 99.61
-     - 97.66
-     - 103.52
+     - 96.68
+     - 104.49
      - extracted core
    * - offset, abs(mean) + 3 sigma of 20 mismatch samples (LSB)
      - at most 4
-     - 2.73
-     - 2.36
-     - 5.31 (missed)
+     - 2.14
+     - 1.83
+     - 2.91
+     - extracted core
+   * - droop of the held top plate XT (mV/us)
+     - at most 0.1 (plan)
+     - -0.020
+     - -0.018
+     - -0.059
      - extracted core
    * - input-referred noise at 105 C (uV rms)
      - at most 300
-     - 197.26
-     - 188.60
-     - 219.74
+     - 190.04
+     - 182.40
+     - 211.07
      - extracted core, .noise estimate
    * - wake-up, PD falling to the first good sample (us)
      - at most 2 (stretch 1)
@@ -250,7 +259,7 @@ schematics and the controller as the kit's cell transistors; C1 is taken on the 
      - extracted core
    * - active power, column current included (uW)
      - at most 200
-     - 156.42
+     - 167.76
      -
      -
      - extracted core
@@ -262,32 +271,32 @@ schematics and the controller as the kit's cell transistors; C1 is taken on the 
      - schematic
    * - series capacitance C2 (fF)
      - at most 50
-     - 41.68
+     - 41.69
      - 47.89
      - 36.05
      - extracted core
    * - phase margin of the autozero loop (deg)
      - at least 60
-     - 86.19
-     - 72.09
-     - 85.67
+     - 86.03
+     - 67.93
+     - 85.68
      - extracted core
    * - model against transistors, 8 levels (LSB)
      - at most 1
      - 0
      - 0
-     - 0
+     - 1
      - model and extracted core
    * - SNDR near Nyquist at 105 C, worst of 8 CDAC mismatch draws (dB)
      - at least 56 (stretch)
-     - 53.22 (missed)
+     - 53.34 (missed)
      -
      -
      - model
 
-The noise terms at fast and 105 C, referred to the input (uV rms): preamp 118.7 sampled and 118.8 at the
-decision, bias 72.0 and 62.7, sf_load 55.8, latch 49.6, kT/C2 43.8 and its dummy 43.6, reference 25.4,
-CDAC 11.9 and 23.8, switches 13.2 and 4.0, the kT/C1 residue 0.04. The pixel's own follower, 121.3 uV, is
+The noise terms at fast and 105 C, referred to the input (uV rms): preamp 112.8 sampled and 113.3 at the
+decision, bias 70.7 and 60.7, sf_load 55.6, latch 47.4, kT/C2 41.8 and its dummy 41.6, reference 24.3,
+CDAC 11.9 and 23.7, switches 12.4 and 3.1, the kT/C1 residue 0.04. The pixel's own follower, 121.2 uV, is
 the pixel's and is not counted.
 
 Model
@@ -308,7 +317,7 @@ and both time constants from the core on its CDAC load in a frame's timing (benc
 column time constant from the pixel, load and CDAC (bench/model_column.spice), and the noise terms from the
 noise bench.
 
-The parameters and the match in the full run at 563a113 (python/weir/model.py prints them; model, against the whole column
+The parameters and the match in the full run at a971485 (python/weir/model.py prints them; model, against the whole column
 with the extracted core on transistors):
 
 .. list-table::
@@ -319,44 +328,43 @@ with the extracted core on transistors):
      - slow
      - fast
    * - column time constant tau_col (ns)
-     - 5.281
-     - 4.082
-     - 6.323
+     - 5.286
+     - 4.081
+     - 6.332
    * - preamp time constant with C2 on VCM, tau_sampled (ns)
-     - 4.318
-     - 5.027
-     - 3.308
+     - 4.331
+     - 5.042
+     - 3.430
    * - preamp time constant in the trials, tau_trial (ns)
-     - 3.130
-     - 3.781
-     - 2.538
+     - 3.112
+     - 3.771
+     - 2.602
    * - trip point at the input (mV)
-     - 0.200
-     - 0.186
-     - 0.377
+     - 0.198
+     - 0.018
+     - 0.356
    * - drift of the trip since the sample (V/s)
-     - -21.8
-     - +20.6
-     - +457.6
+     - -21.4
+     - -54.4
+     - +51.2
    * - preamp gain at the decision
-     - 19.54
-     - 19.28
-     - 18.67
+     - 20.16
+     - 20.68
+     - 18.66
    * - divider k at the latch
-     - 0.654
-     - 0.711
-     - 0.576
+     - 0.680
+     - 0.735
+     - 0.612
    * - model.match_max_lsb
      - 0
      - 0
-     - 0
+     - 1
 
 model.match_max_lsb is the largest difference between the model's code and the transistors' code over the
-8 levels. The trip point is taken at a frame's decision times, while the offset bench finds it microseconds
-after the sample, so the two differ at fast, where XT drifts (case S-1 of the review).
+8 levels. The trip point is taken at a frame's decision times, as the offset bench now takes it.
 
 Longer records use the model outside CI. ``make density`` converts a slow ramp over the whole range at each
-corner without noise (24576 conversions, the model parameters of the full run at 563a113) and writes build/density/record.txt:
+corner without noise (24576 conversions, the model parameters of the full run at a971485) and writes build/density/record.txt:
 
 .. list-table::
    :header-rows: 1
@@ -370,24 +378,23 @@ corner without noise (24576 conversions, the model parameters of the full run at
      - 0.051 (code 895)
      - 0
    * - slow
-     - +0.025 / -0.103
-     - 0.099 (code 895)
+     - +0.110 / -0.189
+     - 0.169 (code 767)
      - 0
    * - fast
-     - +0.452 / -0.317
-     - 0.363 (code 511)
+     - +0.153 / -0.060
+     - 0.120 (code 895)
      - 0
 
 DNL is taken from the hits of codes 1 to 1022 against their mean, and INL is its running sum against the
-endpoint line. At fast the INL peaks at the carries of the LSB array, every 64 codes, and most at the major
-carry (code 511); the model's only term that differs that much between the corners is the trip's drift, 457.6 V/s
-at fast against about 20 V/s at tt and slow.
+endpoint line. The INL steps at the carries of the LSB array, every 64 codes. With the XT droop cut, the trip's
+drift at fast is 51 V/s, where it was 458 V/s and gave +0.45 LSB of DNL at the major carry.
 
 .. image:: inl.png
 
 model_sndr converts a coherent sine of 497.07 kHz (509 cycles in 1024 conversions) with 0.38 V amplitude at
-105 C under eight fixed CDAC mismatch draws of the kit's MIM matching: worst SNDR 53.22 dB over the
-eight (53.22, 55.35, 55.61, 56.28, 56.80, 57.10, 57.77 and 58.07 dB; three below 56), against the stretch goal of 56 dB.
+105 C under eight fixed CDAC mismatch draws of the kit's MIM matching: worst SNDR 53.34 dB over the
+eight (53.34, 55.41, 56.08, 56.55, 57.10, 57.14, 57.85 and 58.11 dB, two below 56), against the stretch goal of 56 dB.
 
 Controller
 ----------
@@ -395,7 +402,7 @@ Controller
 rtl/controller.sv is synthesised by Yosys to sky130_fd_sc_hd for the column's transistor benches
 (127 cells, 1616 transistors, ``make controller``) and placed and routed by the kit's stock OpenROAD flow
 (flow/run.py with flow/config.mk and flow/controller.sdc) in a die of 20 by 240 um, within the column's pitch of 20 um, with its
-own power grid (flow/pdn.tcl). The flow's results in the full run at 563a113:
+own power grid (flow/pdn.tcl). The flow's results in the full run at a971485:
 
 .. list-table::
    :header-rows: 1
@@ -424,7 +431,7 @@ own power grid (flow/pdn.tcl). The flow's results in the full run at 563a113:
 LCLK is a gated clock: flow/controller.sdc declares it as the inverted clock that CLK generates through its
 gate, times CMP and the switch lines against it, and checks the gate's enable against CLK with data checks. The controller's self-checking bench (rtl/logic_tb.sv in Verilator) runs it around the
 model and checks the frame clock by clock, the codes against an ideal SAR on the same comparator decisions,
-PD in every phase of a frame and the wake wait: logic.failures 0 in the full run at 563a113. Its reset bench
+PD in every phase of a frame and the wake wait: logic.failures 0 in the full run at a971485. Its reset bench
 (rtl/reset_tb.sv in Icarus) finds 0 unknown outputs after reset.
 
 Curves
@@ -448,18 +455,18 @@ density records; they are generated files.
 Open items
 ----------
 
-These are the rows of signoff/pending, each with its figure in the full run at 563a113:
+These are the rows of signoff/pending, each with its figure in the full run at a971485 unless it names
+another run:
 
-- offset at the fast corner, 5.31 LSB against the limit of 4 (2.73 at tt, 2.36 at slow): the drawn core's
-  wiring lowers the divider at the latch, and the offset bench finds its trip microseconds after the sample,
-  where, by case S-1 of the review, XT's drift at 105 C adds to it.
-- VX leaves the rails in the bit trials: the levels bench takes it to 2.035 V at fast (VDDA 1.98 V) and
-  vx_swing to 2.177 V at fast.
-- the latch's decision time at slow near its trip point, 5.2 ns against the 5 ns of the bit cycle's budget.
-- VCM at slow, 0.749 V at the first sample after release and 0.776 V five microseconds later (wake bench),
-  under the plan's 0.8 to 1.0 V.
-- step capture at fast, 103.52%, whose excess over 100% is not yet traced.
-- the crossings of the specification's ranges, which are run outside CI (doc/crossings.rst); the CDAC misses
-  at ff, 1.62 V and 105 C.
-- the time of CI: 200.7 CPU minutes in the full run at 563a113, 174.4 at 566128a, 184.9 at ecfa9eb and 171.9
-  at aca1631 on the same circuits and benches, against the 180 of the budget (ci_time).
+- the drawn core is not yet a column of the pitch, its latch is not drawn for matching, and its wiring lowers
+  the divider at the latch to 0.61 at fast (cases S-2 to S-4 of the review), all for the redraw.
+- VX leaves the rails in the bit trials: the levels bench takes it to 2.043 V at fast (VDDA 1.98 V) and
+  vx_swing to 2.192 V at fast.
+- the latch's time near its trip point at slow, 4.45 to 7.67 ns over 20 samples against the 5 ns of the bit
+  cycle's budget, inside the half clock of 31.25 ns it has.
+- VCM at slow, 0.805 V at the samples after release, 5 mV above the plan's 0.8 V.
+- step capture at fast, 104.49%, from the preamp's cascode leaving saturation after a step (case S-7).
+- the crossings of the specification's ranges, run outside CI (doc/crossings.rst), where the autozero loop
+  has 58.8 degrees at slow_passives_low, the CDAC misses at ff, 1.62 V and 105 C, the falling step stops on
+  its own check at slow_hot and the power at fast_passives_high is 206.2 uW.
+- the time of CI against the 180 CPU minutes of the budget (ci_time).

@@ -349,14 +349,15 @@ Offset found after the sample
    The offset bench ran a staircase of 32 quarter-millivolt steps from 4 mV below the sample and found the
    trip 1.2 to 2.3 us after it, so the XT droop of 0.34 mV/us at fast entered the figure. The bench now
    searches the trip by successive approximation in the ten trials of a frame, 8 LSB first and a 64th of
-   an LSB last, and the D0 decision is taken 656 ns after the sample. On the drawn core of the last full run
-   and the same 20 seeds, mean plus three sigma went from 2.73 to 2.79 LSB at tt, from 2.36 to 2.41 LSB at
-   slow and from 5.31 to 4.16 LSB at fast (mean 0.60, sigma 1.19). With the droop cut (the core of this
-   change, whose mismatch draws differ because its device list does) it is 3.14, 2.62 and 4.21 LSB, the mean
-   at fast 0.11 and the sigma 1.37. What is left at fast is the latch's own offset divided by A k = 18.5 x
-   0.61, where tt has 19.8 x 0.68 and the latch pair runs at a higher overdrive. The redraw must raise k with
-   short XT, VX and VR wiring, match the latch (equal diffusions, one well, dummies) and lower the latch
-   pair's overdrive at fast with a reset level from a replica of the preamp's autozero level.
+   an LSB last, and the D0 decision is taken 656 ns after the sample. On the drawn core of the run at
+   563a113 and the same 20 seeds, mean plus three sigma went from 2.73 to 2.79 LSB at tt, from 2.36 to
+   2.41 LSB at slow and from 5.31 to 4.16 LSB at fast (mean 0.60, sigma 1.19). With the droop cut it was
+   3.14, 2.62 and 4.21 LSB (signoff sim at 87169ac), and with the converting VCM divider the full run at
+   a971485 gives 2.14, 1.83 and 2.91 LSB (sigma 0.67, 0.59 and 0.87). Each change of the device list draws
+   other mismatch for the comparator under the same seeds, because devices were added inside it or ahead
+   of it in every deck, so these are three different sets of 20 samples, and a sigma from 20 samples is uncertain by
+   about 16%. What is left at fast is mostly the latch's own offset divided by A k = 18.4 x 0.61, where tt
+   has 19.7 x 0.68. The redraw is to raise k with short XT, VX and VR wiring and to match the latch.
 
 
 Column model
@@ -375,6 +376,13 @@ Column deck under a mismatch draw
    The column time-constant deck (bench/model_column.spice) needed true gmin stepping for its operating
    point under six of eight mismatch samples at tt and 105 C, with the CDAC tracking the column. Without the
    CDAC or the pixel it converged. With KLU it converges at once in every sample.
+
+Model bench refusing a converged operating point
+   With the replica's servo bounded, the whole-column operating point at slow and at three crossings
+   converges by true gmin stepping after dynamic gmin stepping fails. The model bench failed every deck
+   whose log held the word failed, so it stopped on its own levels deck there, while the levels bench took
+   the same run. The model and noise decks now fail on a failed measure or on the transient fallback, as
+   the post scripts do, and not on a gmin stepping that another method followed.
 
 Run time of the column deck
    The column deck took 27 s of a 50 s model run, 21 s of it in a 250 ns transient at a 20 ps step.

@@ -429,9 +429,11 @@ stand in signoff/pending. The covering runs below are named in the last column.
        device. The PHI1 switch is two fingers with XT on their middle diffusion and the dummy is a gate
        capacitor with its channel on PHI1B. The offset bench searches the trip in the ten trials of a
        frame, the D0 decision 656 ns after the sample, to a 64th of an LSB, and prints the droop.
-     - offset in RUN_OFFSET: XT droop -0.036 mV/us at fast (0.003 at tt, -0.006 at slow), offset 3.14, 2.62 and
-       4.21 LSB at tt, slow and fast. The new bench on the drawn core of the last full run and its 20 seeds:
-       2.79, 2.41 and 4.16 LSB against the staircase's 2.73, 2.36 and 5.31.
+     - offset in the full run at a971485, extracted core, 20 samples a corner: XT droop -0.059 mV/us at fast,
+       -0.020 at tt and -0.018 at slow, offset 2.14, 1.83 and 2.91 LSB at tt, slow and fast. The new bench on the
+       drawn core of the run at 563a113 and its 20 seeds gave 2.79, 2.41 and 4.16 LSB against the staircase's
+       2.73, 2.36 and 5.31, and with the droop cut but before the converting VCM divider 3.14, 2.62 and 4.21
+       (signoff sim at 87169ac).
    * - S-6
      - VCM settles over microseconds after release, and the code at fast moves from 464 to 465 with it.
      - moderate
@@ -444,7 +446,10 @@ stand in signoff/pending. The covering runs below are named in the last column.
      - wake on the extracted core of the tree before this change, one run each: VCM 0.9503 to 0.9729 V and codes
        464, 464, 465, 465, 465, 465 at fast, all 465 with VCM ideal. With the second divider VCM is 0.8975 V at
        every sample at tt, 0.8062 then 0.8075 V at slow and 0.9880 V at fast, every code steady, pd_current at
-       fast 0.9924 uA and power at tt 166.7 uW. The full run: RUN_WAKE.
+       fast 0.9924 uA and power at tt 166.7 uW. The full run at a971485: VCM 0.8970 V at every sample at tt,
+       0.8045 then 0.8059 V at slow and 0.9881 V at fast, wake-up 0.954 us, codes 464 at tt and slow. At fast the
+       first conversion reads 465 and the five after it 464 with VCM unchanged, so that move is not VCM's, and
+       its cause is not traced.
    * - S-7
      - The stepped conversions at fast read 26.5 codes for a 19.87 mV step (103.5%), one code more than
        tt's, and the cause was not separated.
@@ -456,8 +461,8 @@ stand in signoff/pending. The covering runs below are named in the last column.
        stepped frames moves 1.04 LSB, where tt's moves 0.06 LSB. A wider VBC diode mends it at a cost of 4 to 9%
        of gain at fast, where the offset already misses, so the choice waits for the redraw, which also moves
        the latch's reset level.
-     - step on the extracted core of e004c7a, one run each: 103.52% at fast, 99.61% at tt; the same step 200 ns
-       before PHI1 falls reads 25, 26, 26 and 25 codes (99.6%); the VBC diode at 3 um reads 101.56% at fast and
+     - step on the extracted core of e004c7a, one run each: 103.52% at fast and 99.61% at tt. The same step 200 ns
+       before PHI1 falls reads 25, 26, 26 and 25 codes (99.6%). The VBC diode at 3 um reads 101.56% at fast and
        97.66% at slow, at 3.5 um 100.59% at fast. A per-decision trace of XT, PO and VX - VR found the stepped
        frames departing at D1.
    * - S-8
@@ -468,7 +473,10 @@ stand in signoff/pending. The covering runs below are named in the last column.
        benches' commands call. .ci/run installs the distribution's venv package where python3 lacks it, and
        it, the Makefile and python/weir/netlist.py stop with a clear error when PDK_ROOT is unset or holds no
        sky130A. make convert prints the eight levels with their codes.
-     - S8_COVER
+     - .ci/run in a fresh clone with an empty HOME and only the distribution's python3 (3.13) on PATH, in the
+       full run at a971485. make deps and make test with the machine's default PATH (python3 3.11) at 87169ac:
+       189 passed. make deps with PDK_ROOT unset or naming a folder without sky130A stops with that
+       message.
    * - S-9
      - At ff, 1.62 V, -40 C with res and cap low the whole column's operating point failed (gmin and source
        stepping) and the transient fallback did not finish in the wake and step benches.
@@ -477,7 +485,10 @@ stand in signoff/pending. The covering runs below are named in the last column.
        gain 1e7, is bounded to 0 to vpix by a tanh, which keeps Newton's steps inside the pixel's range, and
        the operating point then converges by gmin stepping. Each deck's post script refuses a run whose log
        shows the fallback, and make crossings runs every column bench.
-     - S9_COVER
+     - make crossings at b995cbc (doc/crossings.rst): every column bench reaches its operating point and its
+       end at fast_cold_low, and no log of the crossings or of the full run at a971485 shows the fallback.
+       levels there gives 0.991 LSB of code error and 0.405 LSB of INL, wake-up is 0.954 us and the step
+       capture 99.61%. Step downward at slow_hot stops on its own pedestal check, which the record lists.
 
 Review of the XT leakage cut and the offset search
 --------------------------------------------------
@@ -508,21 +519,24 @@ servo within 14 uV of its target at every corner with FD between 1.37 and 2.82 V
        minimum size (0.42 um by 0.15 um) the extracted pedestal is +1.2, +3.1 and -1.2 mV at tt, slow and fast,
        close to the -1.4 and -0.8 mV of the drawn core before it. The offset bench prints the pedestal and
        PO's shift from its autozero level at every corner.
-     - offset in RUN_OFFSET: pedestal 0.9 to 1.6 mV at tt, 2.8 to 3.3 at slow and -1.5 to -0.7 at fast over
-       20 samples, PO 18 to 32 mV below, 54 to 64 mV below and 14 to 28 mV above its autozero level.
-       vx_swing: VX_SWING.
+     - offset in the full run at a971485: pedestal 0.9 to 1.5 mV at tt, 2.8 to 3.2 mV at slow and -1.5 to -0.9 mV
+       at fast over 20 samples, PO 18 to 29 mV below, 54 to 62 mV below and 17 to 27 mV above its autozero
+       level. vx_swing at a971485's circuits (signoff sim): VX up to 2.028, 1.812 and 2.192 V at tt, slow and
+       fast, against 1.969, 1.721 and 2.177 V before this change, the rise at tt and slow mostly from VCM's
+       higher level with the converting divider (dr3_vx_swing).
    * - X-2
      - The decision time ran to 0.8 V between the latch outputs, not to CMP as before, and a search for it
        that fails in one trial kept the previous trial's value.
      - minor
      - The figure is named latch_ns and each search is bounded to its own half clock, so a latch that has
        not decided there voids the run.
-     - offset in RUN_OFFSET: latch_ns 1.75 to 2.20 ns at tt, 4.60 to 7.21 ns at slow, 1.31 to 1.49 ns at fast.
+     - offset in the full run at a971485: latch_ns 1.74 to 2.25 ns at tt, 4.45 to 7.67 ns at slow and 1.26 to
+       1.48 ns at fast.
    * - X-3
      - An offset beyond the search's 16 LSB is clipped without a flag.
      - minor
      - The deck stops with an error when the trip lies beyond 15 LSB.
-     - offset in RUN_OFFSET: the largest of 60 samples is 4.0 LSB.
+     - offset in the full run at a971485: the largest of 60 samples is 1.73 LSB.
 
 Review of the converting VCM divider
 ------------------------------------

@@ -27,44 +27,47 @@ pixel (bench) --COL (1 pF)--+--[sf_load]           VREFP VREFN (bench)
 comparator_core is drawn and extracted with its wiring capacitance, and every column figure below simulates that
 extraction. The other analog blocks are schematics with estimated wire loads and the controller runs as the kit's
 cell transistors; the model rows come from the real-number model. Full run: `.ci/run` in a fresh clone with an
-empty HOME on 2026-12-25 at commit 563a113, whose circuits, benches, logic and layout are those of this tree
-(`signoff run` on signoff/core.toml and signoff/weir.toml); the runs at 566128a, ecfa9eb and aca1631, whose
-trees differ from it only in documents and the plot script, gave the same figures. doc/datasheet.rst gives every
-figure at tt, slow and fast.
+empty HOME and only the distribution's python3 on PATH, on 2026-12-25 at commit a971485, whose circuits,
+benches, logic and layout are those of this tree (`signoff run` on signoff/core.toml and signoff/weir.toml, both
+SIGNOFF PASS). doc/datasheet.rst gives every figure at tt, slow and fast.
 
 | row | limit | result | worst corner | status |
 |---|---|---|---|---|
-| convert_tt, code error at tt | at most 5.5 LSB | 0.10 LSB | tt | met |
-| convert, code error | at most 5.5 LSB | 1.10 LSB | fast | met |
-| inl, distance from the best-fit line | at most 1.5 LSB | 0.00 LSB | every corner | met |
-| step_capture | at least 95% | 97.66% | slow | met |
-| offset, abs(mean) + 3 sigma of 20 | at most 4 LSB | 5.31 LSB (2.73 at tt, 2.36 at slow) | fast | missed, pending |
-| noise at 105 C (an estimate from .noise) | at most 300 uV rms | 219.7 uV | fast | met |
+| convert_tt, code error at tt | at most 5.5 LSB | 0.11 LSB | tt | met |
+| convert, code error | at most 5.5 LSB | 0.93 LSB | fast | met |
+| inl, distance from the best-fit line | at most 1.5 LSB | 0.46 LSB | fast | met |
+| step_capture | at least 95% | 96.68% | slow | met |
+| offset, abs(mean) + 3 sigma of 20 | at most 4 LSB | 2.91 LSB (2.14 at tt, 1.83 at slow) | fast | met |
+| noise at 105 C (an estimate from .noise) | at most 300 uV rms | 211.1 uV | fast | met |
 | wakeup | at most 2 us | 0.954 us | every corner | met |
 | pd_current | at most 2 uA | 0.99 uA | fast | met |
-| power | at most 200 uW | 156.4 uW | tt | met |
+| power | at most 200 uW | 167.8 uW | tt | met |
 | c1 | at most 64 fF | 59.8 fF | slow | met |
 | c2, in the column and on the drawn core alone | at most 50 fF | 47.9 fF | slow | met |
-| az_phase_margin | at least 60 deg | 72.1 deg | slow | met |
-| model_match, model against transistors on the 8 levels | at most 1 LSB | 0 LSB | every corner | met |
+| az_phase_margin | at least 60 deg | 67.9 deg | slow | met |
+| model_match, model against transistors on the 8 levels | at most 1 LSB | 1 LSB | fast | met |
 | logic_bench, failures of the controller's bench | 0 | 0 | | met |
 | reset_test, unknown outputs | 0 | 0 | | met |
 | flow: router violations, derate | 0, at least 5% | 0, 5% | | met |
 | flow: setup and hold slack, ss_n40C_1v60 | at least 0 | 7.954 ns, 0.590 ns | | met |
 | flow: setup and hold slack, ff_n40C_1v95 | at least 0 | 9.437 ns, 0.148 ns | | met |
-| DRC, LVS and extraction of comparator_core | clean, matched | clean, matched, 3354 um2 | | met |
+| DRC, LVS and extraction of comparator_core | clean, matched | clean, matched, 3366.5 um2 | | met |
 | wakeup_1us (stretch) | at most 1 us | 0.954 us | every corner | printed, met |
-| model_sndr (stretch), worst of 8 mismatch draws | at least 56 dB | 53.22 dB (3 of 8 below 56) | tt, 105 C | printed, missed |
+| model_sndr (stretch), worst of 8 mismatch draws | at least 56 dB | 53.34 dB (2 of 8 below 56) | tt, 105 C | printed, missed |
 
 The four planted faults are caught in that run: the PHI1 switch drawn long and standard-threshold fails
 az_phase_margin, the MSB array's units drawn at 1.15 um square against the 1.05 um of the LSB array and the
 bridge moves the model's bit weights and fails c1 at slow, the dummy C2 drawn narrow fails LVS of the core, and
-the output register without its reset fails reset_test. The step bench reads 103.5%
-at the fast corner, where the stepped conversions come out about 0.7 LSB above the plain ones plus the step; the
-cause is not separated yet. VX leaves the rails during the bit trials, which is listed as open: the levels bench
-takes it to 2.035 V at fast (VDDA 1.98 V), the step bench to 1.655 V at slow (1.62 V) and 1.836 V at tt
-(1.8 V), and vx_swing, a full-scale trial after a 20 mV step on the core alone, to 2.177 V at fast. The
-crossings of the specification's ranges are in doc/crossings.rst.
+the output register without its reset fails reset_test.
+
+The held top plate XT droops 0.059 mV/us at fast and 105 C (offset bench), within the 0.1 mV/us of the plan,
+since only the PHI1 switch's middle diffusion touches XT. The offset bench finds the trip in the ten trials of a
+frame. VCM is steady from the first sample after release. The step bench reads 104.49% at fast, where a step
+after PHI1 falls takes the preamp's cascode out of saturation and the latch's kickback reaches XT (case S-7 of
+the review). VX leaves the rails during the bit trials, which is listed as open: the levels bench takes it to
+2.043 V at fast (VDDA 1.98 V) and 1.824 V at tt (1.8 V), and vx_swing, a full-scale trial after a 20 mV step on
+the core alone, to 2.192 V at fast. The crossings of the specification's ranges are in doc/crossings.rst, and
+every bench of the column runs to its end at each of them.
 
 The follower transconductance gm + gmb is an input condition of the column: at least 175 uS at 20 uA (the bench
 pixel gives 214 to 316 uS over COL 0.6 to 1.4 V at every corner, so the column time constant is at most 6 ns).
@@ -81,7 +84,7 @@ The second runs the tests: the Python cases, then `signoff run` on every configu
     make check
 
 The project needs ngspice, Yosys (with read_slang), Icarus Verilog, Verilator, Magic, Netgen, KLayout,
-OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT` (which must be set; the build stops
+OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT` (which must be set, and the build stops
 when it is unset or holds no sky130A), Python 3 with its venv module, and `signoff`, the sign-off command of this
 machine. `make deps` makes a virtual environment in build/venv and installs numpy, pytest, gdstk and matplotlib
 there, and every Python step and bench script runs from it, so a distribution's own python3 serves. `signoff run`
@@ -180,27 +183,25 @@ that each deck sets (3e-4), and bench/replica.spice, which finds the floating-di
 follower, sink and bias. The offset deck autozeroes and samples at a DC level and then searches the trip point by successive
 approximation in the ten trials of a frame (8 LSB first, a 64th of an LSB last, the D0 decision 656 ns after the sample). Every
 deck's post script refuses a run whose log shows that ngspice reached its operating point only through its transient fallback.
-`make -j2 crossings` runs every bench of the column at the corners of bench/crossings.toml outside CI; doc/crossings.rst records
-the results.
+`make -j2 crossings` runs every bench of the column at the corners of bench/crossings.toml outside CI, and doc/crossings.rst
+records the results.
 
 Design choices that differ from the first plan are in doc/design_review.rst, and each design failure met on
 the way is in doc/design_notes.rst.
 
 ## CI
 
-.ci/run installs the Python packages, checks that the tools are present and calls `make check`, printing the time
-of each step. The controller is 127 cells and 1,616 transistors (printed by `make controller`). In the full run at
-aca1631 (a fresh clone with an empty HOME, whose circuits and benches are those of 563a113) `make check` took
-1661 s on 8 cores (the limit is 60 minutes, the aim 30), and the whole of .ci/run used 171.9 CPU minutes, user and
-system (`/usr/bin/time` around it). The benches' single-threaded runs, the faults included, added up to 171.6
-minutes by the times of the files in each run folder: step 41.5 (3 runs), levels 40.5, model 33.8 (its parameter
-decks and its own transistor levels), wake 29.5, offset 14.2 (60 runs), power 5.0, the faults 1.2 and every other
-bench under 2. Without the model's own transistor levels that is 137.7 minutes against the budget of 150 with
-the extracted core; with them, 171.6 against the 180 of the budget. The same circuits and benches used 200.7 CPU
-minutes for the whole of .ci/run at 563a113 (make check 1971 s, benches 201.9 minutes), 174.4 at 566128a (1716 s,
-174.7) and 184.9 at ecfa9eb (1853 s, 184.3), each with the same figures, so the 180 minutes are met in two runs
-of four and stay in signoff/pending as ci_time. At those rates a 2-core machine needs about 87 to 100 minutes,
-within CI's 120.
+.ci/run installs the distribution's venv package where python3 lacks it, builds the Python environment, checks
+that the tools are present and calls `make check`, printing the time of each step. The controller is 127 cells
+and 1,616 transistors (printed by `make controller`). In the full run at a971485 (a fresh clone with an empty
+HOME and only the distribution's python3 on PATH) `make check` took 2302 s on 8 cores and the whole of .ci/run
+38.6 minutes (the limit is 60 minutes, the aim 30), and it used 227.9 CPU minutes, user and system
+(`/usr/bin/time` around it). The benches' single-threaded runs, the faults included, added up to 229.8 minutes
+by the times of the files in each run folder: step 56.5 (3 runs), levels 55.1, model 47.5 (its parameter decks
+and its own transistor levels), wake 42.1, offset 11.3 (60 runs), power 7.4, the faults 2.4 and every other
+bench under 3. That is over the 180 minutes of the budget, and ci_time stays in signoff/pending. The
+whole-column decks run 35 to 43% longer than in the run at aca1631 (step 41.5, levels 40.5, wake 29.5 minutes).
+The cause is not separated. At these rates a 2-core machine needs about 115 minutes, within CI's 120.
 
 The same benches ran 406 minutes at 8ff30a3 and 190.9 at b9fc1ba, whose decks differ from these only in the step
 and power limits below: the time of a run moves by tens of percent between runs on this machine, so a deck's speed
