@@ -199,7 +199,12 @@ HOME and only the distribution's python3 on PATH) `make check` took 2302 s on 8 
 (`/usr/bin/time` around it). The benches' single-threaded runs, the faults included, added up to 229.8 minutes
 by the times of the files in each run folder: step 56.5 (3 runs), levels 55.1, model 47.5 (its parameter decks
 and its own transistor levels), wake 42.1, offset 11.3 (60 runs), power 7.4, the faults 2.4 and every other
-bench under 3. That is over the 180 minutes of the budget, and ci_time stays in signoff/pending. The
+bench under 3. The model's own transistor levels took 46.4 of those minutes (15.3 at tt, 17.0 at slow, 14.1 at
+fast), so the benches without them used 183.4 minutes against the budget of 150 with the extracted core, and
+229.8 against the 180 of the budget with them. Both are missed, and ci_time stays in signoff/pending. At slow
+the whole-column operating points of levels, step, wake and the model's levels converge by true gmin stepping
+after dynamic gmin stepping fails (their logs hold 'Dynamic gmin stepping failed'), and no log of the run
+holds 'source stepping failed' or 'Transient op started'. The
 whole-column decks run 35 to 43% longer than in the run at aca1631 (step 41.5, levels 40.5, wake 29.5 minutes).
 The cause is not separated. At these rates a 2-core machine needs about 115 minutes, within CI's 120.
 
