@@ -1,5 +1,5 @@
 .subckt comparator_preamp XT PO VBC VDDA VSS
-xm1 n1 XT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=10 ad=1.16 as=1.39 pd=10.7 ps=12.5
+xm1 n1 XT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 * gm/id 20, l 0.15: lvt for a quarter of the standard device's flicker at 1 mhz, small cgs on xt
 xm2 PO VBC n1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=4 ad=0.58 as=0.70 pd=6.0 ps=7.0
 * gm/id 14, l 0.25: cascode, keeps miller capacitance off xt
@@ -10,7 +10,34 @@ xrl VDDA PO VSS sky130_fd_pr__res_high_po_0p35 l=47
 xcl PO VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 * with c2 sets the noise bandwidth and a 4 ns pole
 
+* clamp, off near the trip point
+* po rises to vdda whenever xt lies below its trip point, and c2 copies that swing onto vx. this clamp holds po
+* about 0.45 v below vdda at every corner, never reaching the 0.3 v about po's autozero level where a trial
+* decides. its gate is static, so po at the trip point is po at the sample whatever current it takes.
+xk1 kc G PO VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* l 0.35, the shortest lvt pmos: sinks the load's 10 ua 0.1 v above its onset
+xk2 kc VBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* switch, off with vbc in power-down, where po sits at vdda
+xk3 G G VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* gm/id 4, l 4: diode whose overdrive sets the clamp's distance below vdda
+xk4 G VBC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.15 as=0.15 pd=1.6 ps=1.6
+* gm/id 5, l 6: copy of one finger of the vbc diode, 2 ua
 .ends comparator_preamp
+
+.subckt comparator_level VCML VBC VDDA VSS
+* replica of the preamp at a quarter of its current, tapped a fifth of the way up its load
+* vcml sits about 0.2 v above po's autozero level at every corner, the middle of vx's swing
+xa1 VDDA t1 VSS sky130_fd_pr__res_high_po_0p35 l=37.6
+xa2 t1 t2 VSS sky130_fd_pr__res_high_po_0p35 l=37.6
+xa3 t2 t3 VSS sky130_fd_pr__res_high_po_0p35 l=37.6
+xa4 t3 VCML VSS sky130_fd_pr__res_high_po_0p35 l=37.6
+xa5 VCML ap VSS sky130_fd_pr__res_high_po_0p35 l=37.6
+* four times the preamp load in five equal strips
+xa6 ap VBC an VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* one finger of the cascode
+xa7 an ap VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+* two fingers of the input device, diode-connected as in autozero
+.ends comparator_level
 
 .subckt comparator_autozero PO XT VCM PHI1 VDDA VSS
 * phase chain, minimum inverters with a double one on xs1's gate
@@ -37,26 +64,30 @@ xs4 PHI1B XT PHI1B VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12
 * minimum size: with the phi1b wiring beside xt it leaves the extracted core's pedestal within 3 mv
 .ends comparator_autozero
 
-.subckt comparator_sample PO VX VCM PHI2 VSS
+.subckt comparator_sample PO VX VCML PHI2 VSS
 xc2 VX PO sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
-xs5 VX PHI2 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs5 VX PHI2 VCML VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * switch, l 0.15: passes vcm at ss, 1.62 v, -40 c
 .ends comparator_sample
 
 .subckt comparator_core XT CMP VCM VBC PHI1 PHI2 LCLK VDDA VSS
 xpreamp XT PO VBC VDDA VSS comparator_preamp
 xautozero PO XT VCM PHI1 VDDA VSS comparator_autozero
+xlevel VCML VBC VDDA VSS comparator_level
 
 * c2 and its dummy on the reference input
 * the dummy c2 sits on a copy of po's load, so that the latch's kickback moves vx and vr alike
-xsample PO VX VCM PHI2 VSS comparator_sample
-xreference PODUMMY VR VCM PHI2 VSS comparator_sample
+* both reset to vcml, which keeps vx = vcml + a (po - po(t2)) within the rails
+xsample PO VX VCML PHI2 VSS comparator_sample
+xreference PODUMMY VR VCML PHI2 VSS comparator_sample
 xrr VDDA PODUMMY VSS sky130_fd_pr__res_high_po_0p35 l=47
 xcr PODUMMY VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 xdr1 PODUMMY VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * off, copy of xs1's junction on po
 xdr2 PODUMMY VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=4 ad=0.58 as=0.70 pd=6.0 ps=7.0
 * off, copy of xm2's drain on po
+xdr3 VSS VDDA PODUMMY VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* off, copy of xk1's source on po
 
 * strongarm, its cross-coupled pair and reset devices at minimum size for fast regeneration
 xl1 tail LCLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -65,6 +96,11 @@ xl2 p1 VX tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd
 * l 0.5: 6 mv offset sigma, lvt so that it still regenerates from vcm at 0.73 v on the slow corner
 xl3 p2 VR tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 * l 0.5: 6 mv offset sigma, lvt as xl2
+xd1 p1 VSS p1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd2 p1 VSS p1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd3 p2 VSS p2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd4 p2 VSS p2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* end dummies of the input pair, so that every finger sees the same diffusion on either side
 xl4 x1 x2 p1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xl5 x2 x1 p2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xl6 x1 x2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
