@@ -22,11 +22,13 @@ rxt xt_source xt 1t
 
 xbias iref pda vbn vbnc vbp vbc vcm vdda 0 bias_gen
 
-* zero-volt meter on the core's vcm pin and an ac-only test current into vcm
-vmeter vcm vcm_core 0
-itest 0 vcm dc 0 ac 0
+xcomp xt cmp vcm vbc phi1 phi2 lclk vdda 0 comparator_core
 
-xcomp xt cmp vcm_core vbc phi1 phi2 lclk vdda 0 comparator_core
+* ac ground and meter on the latch's reset level inside the core
+* c2's charge leaves through the phi2 switch into vcml, which has no port, so the bench reaches it by its
+* hierarchical name through a capacitor that is open at the operating point
+chold xcomp.vcml hold 1
+vmeter hold 0 0
 
 * estimated wire and flip-flop loads of the column
 cw_xt xt 0 2f
@@ -47,32 +49,19 @@ set num_threads=1
 op
 let xt_zero = v(xt)
 set xt_zero = $&xt_zero
-print v(xt) v(xcomp.po) v(vcm) v(vbc)
+print v(xt) v(xcomp.po) v(xcomp.vcml) v(vcm) v(vbc)
 
 alter vxt dc=$xt_zero
 alter rxt = 100
 alter vphi1 dc=0
 ac lin 1 1meg 1meg
-let current_xt = i(vmeter)
-let po_xt = v(xcomp.po)
-let vcm_xt = v(vcm_core)
-
-* bias_gen's vcm moves by about 2% of po, so a second run with a test current into vcm finds the
-* pin's own admittance, and c2 is taken with vcm held at ac ground
-alter vxt ac=0
-alter itest ac=1
-ac lin 1 1meg 1meg
-let admittance = i(vmeter)/v(vcm_core)
-let po_vcm = v(xcomp.po)/v(vcm_core)
-let current = ac1.current_xt - admittance*ac1.vcm_xt
-let swing = ac1.po_xt - po_vcm*ac1.vcm_xt
-let c2_ff = -1e15*imag(current/swing)/(2*pi*1meg)
-let po_swing = abs(ac1.po_xt)
-let vcm_share = abs(ac1.vcm_xt/ac1.po_xt)
-print c2_ff po_swing vcm_share
+let c2_ff = 1e15*abs(imag(i(vmeter)/v(xcomp.po)))/(2*pi*1meg)
+let po_swing = abs(v(xcomp.po))
+let vx_share = abs(v(xcomp.vx)/v(xcomp.po))
+print c2_ff po_swing vx_share
 
 * the point of the ac runs, phi1 open and xt driven at its autozero level
 op
-print v(xt) v(xcomp.po) v(xcomp.vx) v(vcm)
+print v(xt) v(xcomp.po) v(xcomp.vx) v(xcomp.vcml) v(vcm)
 .endc
 .end

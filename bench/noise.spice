@@ -56,8 +56,8 @@ xbias iref pda vbn vbnc vbp vbc vcm vdda 0 bias_gen
 * the open phi1 switch and gmin leak far more than a 1 tohm resistor carries, so xt takes its autozero level
 * from po through an inductor instead. 1e6 h is open across the band and resonates with c1 near 1 khz.
 lxt xcomp.po xt 1meg
-rvx xcomp.vx vcm 1g noisy=0
-rvr xcomp.vr vcm 1g noisy=0
+rvx xcomp.vx xcomp.vcml 1g noisy=0
+rvr xcomp.vr xcomp.vcml 1g noisy=0
 
 * current probes of the capacitance on vx and vr
 ivx 0 xcomp.vx dc 0 ac 0
@@ -149,7 +149,7 @@ set z_vr_real = $&z_vr_real
 set z_vr_imag = $&z_vr_imag
 destroy all
 
-* latch integration from lclk rising with both inputs at vcm
+* latch integration from lclk rising with both inputs at vcml
 * the integration ends when x1 has fallen by a pmos threshold and the cross-coupled pair takes over
 * 1e6 h on xt stopped the fast corner's first time step, and 1 h is still open over 8 ns
 * the latch input on vx, all its fingers, is found by weir.noise in the netlist

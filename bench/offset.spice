@@ -111,6 +111,7 @@ cw_lclk lclk 0 10f
 .control
 set num_threads=1
 save v(vdda) v(col) v(search) v(xt) v(xcomp.po) v(xcomp.vx) v(xcomp.vr) v(xcomp.x1) v(xcomp.x2) v(cmp) v(lclk) v(vcm) v(vbc)
++ v(xcomp.vcml)
 + v(hold1) v(hold2) v(hold3) v(hold4) v(hold5) v(hold6) v(hold7) v(hold8) v(hold9) v(hold10)
 tran 100p 2.5u 0 1n
 
@@ -139,20 +140,35 @@ meas tran vcm_sampled find v(vcm) at=531.25n
 meas tran vcm_decided find v(vcm) at=1.1875u
 meas tran vbc_sampled find v(vbc) at=531.25n
 
-* slowest latch decision of the ten, from the clock edge at the source to 0.8 v between x1 and x2; each
-* is looked for in its own half clock, so a latch that has not decided there voids the run
+* latch decisions, from the clock edge at the source to 0.8 v between x1 and x2, each looked for in its own
+* half clock. a failed meas keeps the value it was given, so a trial whose latch has not decided by the
+* next edge is counted apart rather than read as a time. near the trip the last trials can take that long.
 let split = abs(v(xcomp.x1) - v(xcomp.x2))
 let k = 1
 let decision = vector(10)
+let latch_ns = 0
+let undecided_trials = 0
 while k <= 10
   let edge = 500n + (k + 0.5) * 62.5n
   let stop = edge + 31.25n
+  let crossing = 0
   meas tran crossing when split=0.8 rise=1 from=$&edge to=$&stop
-  let decision[k - 1] = (crossing - edge) * 1e9
+  if crossing < edge
+    let decision[k - 1] = -1
+    let undecided_trials = undecided_trials + 1
+  else
+    let decision[k - 1] = (crossing - edge) * 1e9
+    if decision[k - 1] > latch_ns
+      let latch_ns = decision[k - 1]
+    end
+  end
   let k = k + 1
 end
-let latch_ns = vecmax(decision)
-print latch_ns
+let half_clock_ns = 31.25
+print decision
+print latch_ns half_clock_ns undecided_trials
+meas tran vcml_sampled find v(xcomp.vcml) at=531.25n
+print vcml_sampled
 
 * gain and divider over the 2 mV step, taken before leakage moves xt further
 meas tran col_before find v(col) at=1.29u
@@ -161,9 +177,14 @@ meas tran xt_before find v(xt) at=1.29u
 meas tran xt_after find v(xt) at=1.45u
 meas tran po_before find v(xcomp.po) at=1.29u
 meas tran po_after find v(xcomp.po) at=1.45u
+meas tran vx_before find v(xcomp.vx) at=1.29u
+meas tran vx_after find v(xcomp.vx) at=1.45u
+meas tran vr_before find v(xcomp.vr) at=1.29u
+meas tran vr_after find v(xcomp.vr) at=1.45u
 let divider_k = (xt_after - xt_before) / (col_after - col_before)
 let gain = -(po_after - po_before) / (xt_after - xt_before)
-print divider_k gain
+let divider_latch = ((vx_after - vr_after) - (vx_before - vr_before)) / (po_after - po_before)
+print divider_k gain divider_latch
 
 * droop of the held top plate with the latch idle
 meas tran xt_start find v(xt) at=1.5u

@@ -64,10 +64,12 @@ xs4 PHI1B XT PHI1B VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12
 * minimum size: with the phi1b wiring beside xt it leaves the extracted core's pedestal within 3 mv
 .ends comparator_autozero
 
-.subckt comparator_sample PO VX VCML PHI2 VSS
+.subckt comparator_sample PO VX VCML PHI2 PHI2B VDDA VSS
 xc2 VX PO sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
 xs5 VX PHI2 VCML VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* switch, l 0.15: passes vcm at ss, 1.62 v, -40 c
+* switch, l 0.15: lvt, with xs6 about 20 kohm at ss, 1.62 v, -40 c from 0.75 to 1 v
+xs6 VX PHI2B VCML VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* switch, l 0.35: the nmos alone is 0.55 mohm there at 0.9 v
 .ends comparator_sample
 
 .subckt comparator_core XT CMP VCM VBC PHI1 PHI2 LCLK VDDA VSS
@@ -78,8 +80,10 @@ xlevel VCML VBC VDDA VSS comparator_level
 * c2 and its dummy on the reference input
 * the dummy c2 sits on a copy of po's load, so that the latch's kickback moves vx and vr alike
 * both reset to vcml, which keeps vx = vcml + a (po - po(t2)) within the rails
-xsample PO VX VCML PHI2 VSS comparator_sample
-xreference PODUMMY VR VCML PHI2 VSS comparator_sample
+xsample PO VX VCML PHI2 PHI2B VDDA VSS comparator_sample
+xreference PODUMMY VR VCML PHI2 PHI2B VDDA VSS comparator_sample
+xi7 PHI2B PHI2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xi8 PHI2B PHI2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrr VDDA PODUMMY VSS sky130_fd_pr__res_high_po_0p35 l=47
 xcr PODUMMY VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 xdr1 PODUMMY VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16

@@ -154,7 +154,7 @@ def core_blocks(devices):
 
     reference: a channel or terminal on the dummy's nets PODUMMY and VR
     switches: a gate or a whole channel on a phase or its inverters, or a terminal on VX
-    preamp: a gate on XT or VBC, or a terminal on PO or XT
+    preamp: a gate on XT or VBC, or a terminal on PO or XT (the clamp on PO among them)
     latch_reset: the rest
     """
     nets = {node for element in devices.values() for node in element.nodes}
@@ -170,7 +170,7 @@ def core_blocks(devices):
                 block = "reference"
             elif gate in phases or channel <= phases:
                 block = "switches"
-            elif gate in ("xt", "vbc"):
+            elif gate in ("xt", "vbc") or "po" in channel:
                 block = "preamp"
             else:
                 block = "latch_reset"

@@ -2,6 +2,7 @@
 
 python3 -m weir.post BENCH
 python3 -m weir.post op      only the check of the deck's operating point
+python3 -m weir.post c2      that check, and the wiring of the core's matched nets in the extraction
 """
 
 import math
@@ -11,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from weir import codes
+from weir import codes, pairs
 
 # frames that wake the column after reset, converted but never judged
 SETTLING = 1
@@ -260,7 +261,12 @@ def checked(bench):
     return run
 
 
-BENCHES = {"levels": checked(levels), "step": checked(step), "wake": checked(wake), "op": operating_point}
+def c2():
+    pairs.report(folder() / "cells.spice")
+
+
+BENCHES = {"levels": checked(levels), "step": checked(step), "wake": checked(wake), "c2": checked(c2),
+           "op": operating_point}
 
 
 def main(argv):
