@@ -90,8 +90,8 @@ xdr3 VSS VDDA PODUMMY VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.5
 * off, copy of xk1's source on po
 
 * strongarm, its cross-coupled pair and reset devices at minimum size for fast regeneration
-xl1 tail LCLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* tail switch, l 0.15: evaluates on lclk
+xl1 tail LCLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+* tail switch, l 0.15: evaluates on lclk, two fingers so that the tail diffusion sits on the axis
 xl2 p1 VX tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 * l 0.5: 6 mv offset sigma, lvt so that it still regenerates from vcm at 0.73 v on the slow corner
 xl3 p2 VR tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
