@@ -143,26 +143,39 @@ SINGLES = {
     "latch_out_n": [("xo2", AXIS - 1.285)],
     "latch_out_p": [("xo1", AXIS - 1.285)],
     "latch_n": [("xl1", AXIS - 1.52)],
-    "autozero": [("xs2", 3.75), ("xs4", 6.4), ("xs3", 8.58)],
-    "preamp_input": [("xi2", LEFT), ("xm1", 5.07), ("xi6", 10.9)],
+    "autozero": [("xs2", 3.9), ("xs4", 6.4), ("xs3", 8.58)],
+    "preamp_input": [("xi2", LEFT), ("xm1", 5.22), ("xi6", 10.9)],
     "cascode": [("xi4", AXIS - 0.84)],
-    "phase_p": [("xi1", 3.0), ("xi3", 6.2), ("xi5", 9.4)],
+    "phase_p": [("xi1", 2.6), ("xi3", 6.2), ("xi5", 9.4)],
     "clamp_n": [("xk4", 2.235), ("xk2", 10.4)],
     "clamp_p": [("xk3", AXIS - 2.765)],
     "replica": [("xa6", 4.4), ("xa7", 7.2)],
 }
 
+# rows whose devices share one top edge, so that short devices keep their gates and drains at the channel
+TOP_ALIGNED = {"autozero"}
+
 # terminals whose riser leaves the row on the side away from its own
-THROUGH = {("xl1", "drain"), ("xq2", "source"), ("xq6", "source"), ("xa6", "source"), ("xs4", "source")}
+THROUGH = {("xl1", "drain"), ("xq2", "source"), ("xq6", "source"), ("xa6", "source"), ("xs4", "source"), ("xs3", "drain")}
 
 # fixed track order in the channel above a row; the shield tracks of the latch inputs
-CHANNEL_ORDER = {"latch_n": ["p2", "p1", "tail"], "latch_pair": ["VSS", "VX", "VSS", "VR", "VSS"]}
+CHANNEL_ORDER = {
+    "latch_n": ["p2", "p1", "tail"],
+    "latch_pair": ["VSS", "VX", "VSS", "VR", "VSS"],
+    "autozero": ["PHI1", "PHI1D", "PO", "PODUMMY", "PHI1E", "XT", "PHI1B", "n1"],
+}
 
 # net pairs drawn alike: tracks of one length in each channel and trunks mirrored about the axis
 MATCHED = [("VX", "VR"), ("PO", "PODUMMY"), ("p1", "p2"), ("x1", "x2"), ("s", "r")]
 
+# no trunk of another net passes within this distance of these nets' risers
+CLEAR = {"XT": 1.5}
+
 # trunk x of nets that must sit on a given lane
 TRUNK_AT = {"PO": AXIS - 4.9, "PODUMMY": AXIS + 4.9, "VCML": 1.3}
+
+# nets whose trunk is doubled on the mirror lane, so that both sides of the column see it alike
+BOTH_SIDES = {"VCML"}
 
 PORTS = ["XT", "CMP", "VCM", "VBC", "PHI1", "PHI2", "LCLK", "VDDA", "VSS"]
 PROBED = ["PO", "VX", "VR", "PODUMMY", "x1", "x2", "VCML"]
@@ -179,7 +192,7 @@ RAIL = (-1.33, -0.92)
 SBUS = (-0.68, -0.36)
 TRACK_PITCH = 0.62
 STRAP = 0.34
-LANE_PITCH = 0.75
+LANE_STEP = 0.25
 
 # latch input islands: end and inner diffusion lengths
 END, INNER, ISLAND_GAP = 0.45, 0.6, 0.6
@@ -329,6 +342,7 @@ def mos_row(row, kind):
         placed.append((right, 2 * AXIS - x0 - width_of(right), not outward))
     pins = []
     fingers = []
+    highest = max(SIZES[name][1] / SIZES[name][3] for name, _, _ in placed)
     for name, x0, mirrored in placed:
         first = len(target.polygons)
         finger, found = mos(name, x0, rail)
@@ -339,6 +353,15 @@ def mos_row(row, kind):
                 polygon.mirror((middle, 0), (middle, 1))
             for _, item in found:
                 item["x"] = 2 * middle - item["x"]
+
+        # short devices of a top-aligned row keep their gates and drains at the channel
+        if row in TOP_ALIGNED and finger < highest:
+            if rail in NETS[name][1:]:
+                sys.exit(f"{name} is tied to its rail and can't move up in {row}")
+            for polygon in target.polygons[first:]:
+                polygon.translate(0, highest - finger)
+            for _, item in found:
+                item["y"] += highest - finger
         for terminal, item in found:
             if (name, terminal) in THROUGH:
                 item["through"] = True
@@ -528,8 +551,8 @@ def draw_row(name, kind, flipped):
 
 
 def lanes():
-    count = int((WIDTH - 2 * 1.3) / LANE_PITCH + 1e-6) + 1
-    return [1.3 + index * LANE_PITCH for index in range(count)]
+    count = int((WIDTH - 2 * 1.3) / LANE_STEP + 1e-6) + 1
+    return [1.3 + index * LANE_STEP for index in range(count)]
 
 
 def mirrored_net(net):
@@ -628,6 +651,13 @@ def route(rows):
             olow, ohigh = min(channels[other]), max(channels[other])
             if abs(ox - x) < 0.7 - 1e-6 and not (high < olow or ohigh < low):
                 return False
+        for quiet, distance in CLEAR.items():
+            if quiet == net:
+                continue
+            for channel in channels.get(quiet, []):
+                xs = [item["x"] for item in reach[channel] if item["net"] == quiet]
+                if low <= channel <= high and min(xs) - distance < x < max(xs) + distance:
+                    return False
         for channel in channels[net]:
             tracks, extent = layout[channel]
             mine = level(channel, net)
@@ -677,7 +707,8 @@ def route(rows):
     for net, x in trunks.items():
         for channel in channels[net]:
             extent = layout[channel][1]
-            extent[net] = (min(extent[net][0], x), max(extent[net][1], x))
+            far = 2 * AXIS - x if net in BOTH_SIDES else x
+            extent[net] = (min(extent[net][0], x, far), max(extent[net][1], x, far))
     return reach, trunks, layout
 
 
@@ -758,7 +789,9 @@ def draw():
     # trunks; one that passes the capacitors does so on met2, clear of their plates
     caps = names.index("capacitors")
     caps_top = offsets[caps] + bounds(rows[caps][0], {MET2, MET3, MET4})[1]
-    for net, x in trunks.items():
+    lines = [(net, x) for net, x in trunks.items()] + [(net, 2 * AXIS - x) for net, x in trunks.items()
+                                                         if net in BOTH_SIDES]
+    for net, x in lines:
         ys = [y for (channel, other), found in track_y.items() if other == net for y in found]
         crossing = min(ys) < caps_top < max(ys)
         low = caps_top + 0.5 if crossing else min(ys)
