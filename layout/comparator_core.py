@@ -100,7 +100,6 @@ NETS = {
 WIDTH = 14.0
 AXIS = WIDTH / 2
 LEFT = 1.1
-GAP = 0.5
 
 # rows from the bottom of the column up; a flipped row has its rail on top and its drains and gates below
 ROWS = [
@@ -114,8 +113,8 @@ ROWS = [
     ("capacitors", "caps", False),
     ("autozero", "nfet", False),
     ("preamp_input", "nfet", True),
-    ("phase_p", "pfet", False),
     ("cascode", "nfet", False),
+    ("phase_p", "pfet", True),
     ("clamp_n", "nfet", False),
     ("clamp_p", "pfet", True),
     ("loads", "resistors", False),
@@ -131,7 +130,7 @@ PAIRS = {
     "latch_out_p": [("xq6", "xq2", AXIS - 3.465, False), ("xq5", "xq1", AXIS - 5.645, False)],
     "latch_buffer_p": [("xr3", "xr4", AXIS - 1.98, False), ("xb1", "xb3", AXIS - 4.16, False)],
     "latch_load_p": [("xl6", "xl7", AXIS - 1.98, False), ("xr1", "xr2", AXIS - 4.16, False)],
-    "latch_n": [("xl4", "xl5", AXIS - 4.775 - 1.05, False), ("xb2", "xb4", AXIS - 3.645, False)],
+    "latch_n": [("xl4", "xl5", AXIS - 5.825, False), ("xb2", "xb4", AXIS - 3.645, False)],
     "sample": [("xs5", "xs5r", AXIS - 2.82, False)],
     "autozero": [("xs1", "xdr1", 1.47, True)],
     "cascode": [("xm2", "xdr2", 1.37, True)],
@@ -144,35 +143,47 @@ SINGLES = {
     "latch_out_p": [("xo1", AXIS - 1.285)],
     "latch_n": [("xl1", AXIS - 1.52)],
     "autozero": [("xs2", 3.9), ("xs4", 6.4), ("xs3", 8.58)],
-    "preamp_input": [("xi2", LEFT), ("xm1", 5.22), ("xi6", 10.9)],
-    "cascode": [("xi4", AXIS - 0.84)],
+    "preamp_input": [("xi2", 1.32), ("xm1", 5.22), ("xi6", 10.9)],
+    "cascode": [("xi4", 6.2)],
     "phase_p": [("xi1", 2.6), ("xi3", 6.2), ("xi5", 9.4)],
     "clamp_n": [("xk4", 2.235), ("xk2", 10.4)],
     "clamp_p": [("xk3", AXIS - 2.765)],
     "replica": [("xa6", 4.4), ("xa7", 7.2)],
 }
 
+# single devices drawn mirrored, their gate contact on the right
+MIRRORED = {"xi2"}
+
 # rows whose devices share one top edge, so that short devices keep their gates and drains at the channel
 TOP_ALIGNED = {"autozero"}
 
 # terminals whose riser leaves the row on the side away from its own
-THROUGH = {("xl1", "drain"), ("xq2", "source"), ("xq6", "source"), ("xa6", "source"), ("xs4", "source"), ("xs3", "drain")}
+THROUGH = {
+    ("xl1", "drain"), ("xq2", "source"), ("xq6", "source"), ("xa6", "source"), ("xs4", "source"), ("xs3", "drain"),
+    ("xm1", "drain"),
+}
 
-# fixed track order in the channel above a row; the shield tracks of the latch inputs
+# fixed track order in the channel above a row, nets that share a track in one entry; the latch nodes each
+# have one clock track beside them, and the latch inputs have shield tracks between them
 CHANNEL_ORDER = {
+    "latch_load_p": ["LCLK", "x1", "x2", "LCLK", "s r"],
     "latch_n": ["p2", "p1", "tail"],
     "latch_pair": ["VSS", "VX", "VSS", "VR", "VSS"],
-    "autozero": ["PHI1", "PHI1D", "PO", "PODUMMY", "PHI1E", "XT", "PHI1B", "n1"],
+    "autozero": ["XT", "PHI1B", "PHI1", "PHI1D", "PO", "PODUMMY", "PHI1E"],
 }
 
 # net pairs drawn alike: tracks of one length in each channel and trunks mirrored about the axis
 MATCHED = [("VX", "VR"), ("PO", "PODUMMY"), ("p1", "p2"), ("x1", "x2"), ("s", "r")]
 
-# no trunk of another net passes within this distance of these nets' risers
-CLEAR = {"XT": 1.5}
+# no trunk of another net passes within this distance of these nets' risers, save the nets named
+CLEAR = {"XT": (1.5, {"PHI1B"})}
 
 # trunk x of nets that must sit on a given lane
-TRUNK_AT = {"PO": AXIS - 4.9, "PODUMMY": AXIS + 4.9, "VCML": 1.3}
+TRUNK_AT = {"PO": AXIS - 4.9, "PODUMMY": AXIS + 4.9, "VCML": 1.3, "PHI1B": 5.9, "LCLK": AXIS}
+
+# phi1b line beside the preamp input's xt riser (net, device, offset and length, um); with xs4 it takes back
+# xs2's channel charge, and its length sets the phi1 pedestal on the extracted core
+TRIM = ("PHI1B", "xm1", -0.48, 3.0)
 
 # nets whose trunk is doubled on the mirror lane, so that both sides of the column see it alike
 BOTH_SIDES = {"VCML"}
@@ -233,12 +244,6 @@ def via1(x, y):
     square(VIA1, x, y, 0.15)
     square(MET1, x, y, 0.32)
     square(MET2, x, y, 0.32)
-
-
-def via2(x, y):
-    square(VIA2, x, y, 0.2)
-    square(MET2, x, y, 0.37)
-    square(MET3, x, y, 0.4)
 
 
 def via3(x, y):
@@ -336,7 +341,7 @@ def tap_rail(kind):
 
 def mos_row(row, kind):
     rail = "VSS" if kind == "nfet" else "VDDA"
-    placed = [(name, x0, False) for name, x0 in SINGLES.get(row, [])]
+    placed = [(name, x0, name in MIRRORED) for name, x0 in SINGLES.get(row, [])]
     for left, right, x0, outward in PAIRS.get(row, []):
         placed.append((left, x0, outward))
         placed.append((right, 2 * AXIS - x0 - width_of(right), not outward))
@@ -379,6 +384,10 @@ def islands():
     """latch input pair with its end dummies, two islands mirrored about the axis"""
     _, w, l, nf = SIZES["xl2"]
     finger = w / nf
+    if SIZES["xl3"] != SIZES["xl2"] or nf != 2:
+        sys.exit("xl2 and xl3 share the islands and must be of one size, two fingers each")
+    if any(SIZES[name][1:] != (finger, l, 1) for name in ("xd1", "xd2", "xd3", "xd4")):
+        sys.exit("the end dummies must match one finger of the input pair")
     regions = ["p1", "p1", "tail", "p2", "p2"]
     fingers = ["xd1", "xl2", "xl3", "xd3"]
     pins = []
@@ -420,8 +429,7 @@ def capacitors():
     """c2 and its dummy side by side, the load capacitors above them on one vss plate, a vss shield on the axis"""
     pins = []
     load = SIZES["xcl"][1]
-    lower = SIZES["xc2"][2]
-    y0 = lower + 1.6
+    y0 = max(SIZES["xc2"][2], SIZES["xc2r"][2]) + 1.6
     for side in (-1, 1):
         def x(offset):
             return AXIS + side * offset
@@ -432,15 +440,15 @@ def capacitors():
         names = ("xc2", "xcl") if side < 0 else ("xc2r", "xcr")
 
         # c2, its top plate taken down beside the axis
-        w = SIZES[names[0]][1]
-        box(CAPM, x(0.8), 0, x(0.8 + w), lower)
+        w, l = SIZES[names[0]][1:3]
+        box(CAPM, x(0.8), 0, x(0.8 + w), l)
         low, high = span(0.8, 0.8 + w)
-        rows = int((lower - 1.1) / 0.4 + 1e-6) + 1
+        rows = int((l - 1.1) / 0.4 + 1e-6) + 1
         for row in range(rows):
-            cuts(VIA3, low, high, (lower - 0.2 - (rows - 1) * 0.4) / 2 + 0.1 + row * 0.4, 0.2, 0.4, 0.45)
+            cuts(VIA3, low, high, (l - 0.2 - (rows - 1) * 0.4) / 2 + 0.1 + row * 0.4, 0.2, 0.4, 0.45)
         outer = w + 1.05
-        box(MET3, x(0.6), -0.2, x(outer + 0.2), lower + 0.2)
-        box(MET4, x(1.1), 0.3, x(0.45 + w), lower - 0.3)
+        box(MET3, x(0.6), -0.2, x(outer + 0.2), l + 0.2)
+        box(MET4, x(1.1), 0.3, x(0.45 + w), l - 0.3)
         box(MET4, x(1.0), -2.0, x(1.6), 0.5)
         box(MET3, x(1.0), -3.0, x(1.6), -1.5)
         square(VIA3, x(1.3), -1.75, 0.2)
@@ -495,13 +503,12 @@ def resistor(name, x, y0):
 
 def resistors():
     """the loads at the block's sides, the replica's five strips between them in series"""
-    pitch = 1.0
     places = {"xrl": -4.9, "xa1": -2, "xa2": -1, "xa3": 0, "xa4": 1, "xa5": 2, "xrr": 4.9}
     pins = []
     top = 0
     heads = {}
-    for name, index in places.items():
-        x = AXIS + index * pitch
+    for name, offset in places.items():
+        x = AXIS + offset
         y1 = resistor(name, x, 0)
         top = max(top, y1)
         heads[name] = (x, 1.0, y1 - 1.0)
@@ -516,8 +523,8 @@ def resistors():
         y = heads[first][2] if end else heads[first][1]
         box(MET1, heads[first][0] - 0.175, y - 0.175, heads[second][0] + 0.175, y + 0.175)
     pins.append(pin("VCML", heads["xa4"][0], 0.5, -1))
-    left = AXIS - 4.9
-    right = AXIS + 4.9
+    left = AXIS + min(places.values())
+    right = AXIS + max(places.values())
     box(PSDM, left - 0.285, -0.11, right + 0.285, top + 0.11)
     box(NPC, left - 0.27, -0.095, right + 0.27, top + 0.095)
     box(RPM, left - 0.375, -0.2, right + 0.375, top + 0.2)
@@ -568,13 +575,12 @@ def route(rows):
     """a track a net in each channel that its pins reach, joined across rows by met3 trunks"""
     count = len(rows)
     names = [row[0] for row in ROWS]
-    caps_row = [kind for _, kind, _ in ROWS].index("caps")
+    caps_row = names.index("capacitors")
     reach = {}
     passing = {channel: [] for channel in range(count + 1)}
     for index, (_, pins, _) in enumerate(rows):
         for item in pins:
             channel = index + 1 + item["skip"] if item["side"] > 0 else index - item["skip"]
-            item["channel"] = channel
             item["from_above"] = item["side"] < 0
             reach.setdefault(channel, []).append(item)
             for other in range(min(channel, index + 1), max(channel, index + 1)):
@@ -604,8 +610,8 @@ def route(rows):
                 high = max(extent[first][1], 2 * AXIS - extent[second][0])
                 extent[first], extent[second] = (low, high), (2 * AXIS - high, 2 * AXIS - low)
         order = CHANNEL_ORDER.get(names[channel - 1]) if channel > 0 else None
-        tracks = [[net] for net in order] if order else []
-        fixed = set(order or [])
+        tracks = [entry.split() for entry in order] if order else []
+        fixed = {net for track in tracks for net in track}
         rest = [net for net in extent if net not in fixed]
         for net in POWER:
             if net in rest:
@@ -651,8 +657,8 @@ def route(rows):
             olow, ohigh = min(channels[other]), max(channels[other])
             if abs(ox - x) < 0.7 - 1e-6 and not (high < olow or ohigh < low):
                 return False
-        for quiet, distance in CLEAR.items():
-            if quiet == net:
+        for quiet, (distance, allowed) in CLEAR.items():
+            if quiet == net or net in allowed:
                 continue
             for channel in channels.get(quiet, []):
                 xs = [item["x"] for item in reach[channel] if item["net"] == quiet]
@@ -700,10 +706,7 @@ def route(rows):
             trunks[net] = x
             break
         else:
-            for channel in sorted(channels[net]):
-                print(channel, layout[channel][0],
-                      sorted((round(item["x"], 2), item["net"]) for item in reach[channel]), passing[channel])
-            sys.exit(f"no lane for the trunk of {net}")
+            sys.exit(f"no lane for the trunk of {net} in channels {sorted(channels[net])}")
     for net, x in trunks.items():
         for channel in channels[net]:
             extent = layout[channel][1]
@@ -721,29 +724,30 @@ def draw():
     rows = [draw_row(*row) for row in ROWS]
     reach, trunks, layout = route(rows)
 
-    # rows and channels, bottom up
-    metal = {MET1, MET2, MET3, LI, POLY, DIFF, TAP, CAPM, MET4}
-    everything = metal | IMPLANTS
+    # rows and channels, bottom up; tracks keep 0.3 um from the rows' conductors, and rows keep their
+    # implants and wells 0.45 um apart
+    conductors = {MET1, MET2, MET3, MET4, LI, POLY, DIFF, TAP, CAPM}
+    everything = conductors | IMPLANTS
     offsets = []
     track_y = {}
-    metal_top = all_top = None
+    conductor_top = all_top = None
     for channel in range(len(rows) + 1):
         tracks, _ = layout[channel]
-        base = metal_top + 0.3 if metal_top is not None else 0.0
+        base = conductor_top + 0.3 if conductor_top is not None else 0.0
         for index, track in enumerate(tracks):
             for net in track:
                 track_y.setdefault((channel, net), []).append(base + 0.16 + index * TRACK_PITCH)
-        floor = base + len(tracks) * TRACK_PITCH + (0.3 - 0.3 * (not tracks))
+        floor = base + len(tracks) * TRACK_PITCH + (0.3 if tracks else 0.0)
         if channel == len(rows):
             break
         cell = rows[channel][0]
-        metal_bottom, metal_high = bounds(cell, metal)
+        conductor_bottom, conductor_high = bounds(cell, conductors)
         all_bottom, all_high = bounds(cell, everything)
-        offset = floor - metal_bottom
+        offset = floor - conductor_bottom
         if all_top is not None:
             offset = max(offset, all_top + 0.45 - all_bottom)
         offsets.append(offset)
-        metal_top, all_top = offset + metal_high, offset + all_high
+        conductor_top, all_top = offset + conductor_high, offset + all_high
 
     core = gdstk.Cell("comparator_core")
     global target
@@ -786,6 +790,20 @@ def draw():
             box(MET2, item["x"] - 0.1, item["y"], item["x"] + 0.1, ty)
             stubs.append((net, item["x"], item["y"], ty, 0.16 if item["via"] else 0.185))
 
+    # phase trim
+    net, device, offset, length = TRIM
+    for channel, items in reach.items():
+        for item in items:
+            if item.get("device") == device and item["net"] == "XT":
+                x = item["x"] + offset
+                low = min(track_y[(channel, net)], key=lambda y: abs(y - item["y"]))
+                high = low + length if item["y"] > low else low - length
+                if abs(high - low) > abs(item["y"] - low) - 0.3:
+                    sys.exit("the phase trim is longer than the xt riser beside it")
+                via1(x, low)
+                box(MET2, x - 0.1, low, x + 0.1, high)
+                stubs.append((net, x, high, low, 0.1))
+
     # trunks; one that passes the capacitors does so on met2, clear of their plates
     caps = names.index("capacitors")
     caps_top = offsets[caps] + bounds(rows[caps][0], {MET2, MET3, MET4})[1]
@@ -816,7 +834,7 @@ def draw():
         box(MET3, x - 0.2, low, x + 0.2, max(ys))
 
     # power straps
-    rails = [(net, y + offset) for (_, _, rail), offset in zip(rows, offsets) if rail for net, y in [rail]]
+    rails = [(rail[0], rail[1] + offset) for (_, _, rail), offset in zip(rows, offsets) if rail]
     low, high = min(y for _, y in rails) - 0.3, max(y for _, y in rails) + 0.3
     for net, (_, inner) in POWER.items():
         for x in (inner, WIDTH - inner - STRAP):
@@ -834,11 +852,19 @@ def draw():
         channel, y = found[0]
         core.add(gdstk.Label(net, (snap(layout[channel][1][net][0]), snap(y)), layer=68, texttype=5))
     check_stubs()
-    return core, rows, offsets
+    return core, rows
+
+
+def between(low, high, other_low, other_high):
+    """the span that joins two intervals, or their overlap where they overlap"""
+    if high < other_low or other_high < low:
+        return min(high, other_high), max(low, other_low)
+    return max(low, other_low), min(high, other_high)
 
 
 def check_stubs():
-    """met2 risers of different nets keep 0.14 um apart, and vias of one net on its track 0.17 um"""
+    """met2 risers of different nets keep 0.14 um apart, and vias of one net on its track 0.17 um; risers of one
+    net closer than that are joined"""
     def shapes(x, y_pin, y_track, pad):
         return [(x - 0.1, min(y_pin, y_track), x + 0.1, max(y_pin, y_track)),
                 (x - pad, y_pin - pad, x + pad, y_pin + pad), (x - 0.16, y_track - 0.16, x + 0.16, y_track + 0.16)]
@@ -850,7 +876,10 @@ def check_stubs():
             for a in shapes(*one):
                 for b in shapes(*two):
                     gap = max(b[0] - a[2], a[0] - b[2], b[1] - a[3], a[1] - b[3])
-                    if gap < 0.14 - 1e-6 and (net != other or gap > 1e-6):
+                    if net == other and 1e-6 < gap < 0.14 - 1e-6:
+                        (x0, x1), (y0, y1) = between(a[0], a[2], b[0], b[2]), between(a[1], a[3], b[1], b[3])
+                        box(MET2, x0, y0, x1, y1)
+                    elif gap < 0.14 - 1e-6 and net != other:
                         sys.exit(f"met2 risers of {net} and {other} too close at x = {one[0]:.2f}, {two[0]:.2f}, "
                                  f"y = {one[1]:.2f}, {two[1]:.2f}")
 
@@ -859,7 +888,7 @@ def check_stubs():
                 sys.exit(f"vias of {net} too close on its track at x = {one[0]:.2f}, {two[0]:.2f}")
 
 
-def check_pair(rows, offsets):
+def check_pair(rows):
     """diffusion lengths of every input finger from the drawn islands, and the p1 and p2 junctions"""
     names = [row[0] for row in ROWS]
     cell = rows[names.index("latch_pair")][0]
@@ -867,14 +896,15 @@ def check_pair(rows, offsets):
     l = SIZES["xl2"][2]
     terms = {}
     junction = {"p1": [0.0, 0.0], "p2": [0.0, 0.0]}
-    print("finger  gate   SA     SB     lod")
+    print("island  finger  gate  SA um  SB um  1/(SA+L/2)+1/(SB+L/2)")
     for name, left, right in gates:
         (x0, y0), (x1, y1) = next(b for b in diffusions if b[0][0] <= left and right <= b[1][0])
         sa, sb = left - x0, x1 - right
         if name in ("xl2", "xl3"):
             term = 1 / (sa + l / 2) + 1 / (sb + l / 2)
             terms.setdefault(name, []).append(term)
-            print(f"{name}     {NETS[name][1]:5}  {sa:.3f}  {sb:.3f}  {term:.4f}")
+            side = "left" if right < AXIS else "right"
+            print(f"{side:6}  {name:6}  {NETS[name][1]:4}  {sa:5.3f}  {sb:5.3f}  {term:.4f}")
     for item in rows[names.index("latch_pair")][1]:
         if item["net"] in junction:
             edges = sorted([b[0][0] for b in diffusions] + [b[1][0] for b in diffusions] +
@@ -895,8 +925,8 @@ def check_pair(rows, offsets):
 
 
 if __name__ == "__main__":
-    core, rows, offsets = draw()
-    check_pair(rows, offsets)
+    core, rows = draw()
+    check_pair(rows)
     (x0, y0), (x1, y1) = core.bounding_box()
     print(f"comparator_core {x1 - x0:.2f} um wide, {y1 - y0:.2f} um high")
     if x1 - x0 > 20:

@@ -151,8 +151,17 @@ device in cells/ carries its gm/ID and L from the tables that `make gmid` builds
 comparator_core is drawn by one gdstk script (`make layout` writes build/gds/comparator_core.gds, and
 `make picture` writes doc/comparator_core.png from it). signoff/core.toml checks its DRC in the kit's KLayout
 deck and in Magic, matches it against the schematic in netgen, extracts it with capacitance and holds C2 to its
-row, and signoff/weir.toml simulates that extraction in every column bench. The latch input pair is drawn in
-common centroid and C2 beside its dummy, with VX and VR wired alike.
+row, and signoff/weir.toml simulates that extraction in every column bench.
+
+The core is a column 14 um wide and 164 um high, shown on its side in the picture with its bottom on the left.
+From the bottom up it holds the SR latch and its output driver, the StrongARM latch mirrored about its tail
+switch, the input pair in two mirrored islands (dummy, VX finger, VR finger, dummy and the reverse, so that every
+finger sees 1.55 and 2.65 um of diffusion on its two sides), the PHI2 switches, C2 beside its dummy with a VSS
+shield between their top plates and the load capacitors above them, the autozero switches with the preamp input
+over them, the cascode, the phase inverters, the clamp, the load and replica resistors as straight strips, and the
+replica's transistors. Each net runs on a short track in the channel beside its devices, and nets that span rows
+are joined by met3 trunks. VDDA and VSS run on met2 straps along both edges and on every row's tap. A PHI1B line
+beside XT's riser, with xs4, takes back xs2's channel charge, and its length sets the PHI1 pedestal.
 
 ![comparator_core](doc/comparator_core.png)
 
