@@ -24,10 +24,10 @@ xbias iref pda vbn vbnc vbp vbc vcm vdda 0 bias_gen
 
 xcomp xt cmp vcm vbc phi1 phi2 lclk vdda 0 comparator_core
 
-* ac ground and meter on the latch's reset level inside the core
-* c2's charge leaves through the phi2 switch into vcml, which has no port, so the bench reaches it by its
-* hierarchical name through a capacitor that is open at the operating point
-chold xcomp.vcml hold 1
+* ac ground and meter on vx inside the core
+* vx has no port, so the bench reaches it by its hierarchical name through a capacitor that is open at the
+* operating point, and c2 is the charge that po's swing drives into vx
+chold xcomp.vx hold 1
 vmeter hold 0 0
 
 * estimated wire and flip-flop loads of the column

@@ -82,8 +82,11 @@ xlevel VCML VBC VDDA VSS comparator_level
 * both reset to vcml, which keeps vx = vcml + a (po - po(t2)) within the rails
 xsample PO VX VCML PHI2 PHI2B VDDA VSS comparator_sample
 xreference PODUMMY VR VCML PHI2 PHI2B VDDA VSS comparator_sample
+* two minimum inverters in parallel, one each side of the axis, so that phi2b reaches vx and vr alike
 xi7 PHI2B PHI2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xi8 PHI2B PHI2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi9 PHI2B PHI2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xi10 PHI2B PHI2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrr VDDA PODUMMY VSS sky130_fd_pr__res_high_po_0p35 l=47
 xcr PODUMMY VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 xdr1 PODUMMY VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
