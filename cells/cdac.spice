@@ -88,11 +88,14 @@ xc0_0 BRIDGE BOTTOM0 sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05
 xcdummy BRIDGE BOTTOMDUMMY sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05
 
 * bridge reset
-* an lvt nmos alone passes 0.9 v at cold ss with 600 kohm at l 0.15, so a pmos carries the reset
-xresetn BRIDGE PHI1 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* gm/id 14 at vgs 0.72, l 0.35: lvt, 40 kohm at slow with vcm at 0.8 v, 4 pa off at fast with the node at 0.1 v
-xresetp BRIDGE PHI1BAR VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* gm/id 8 at vsg 0.9, l 1: lvt, tau 20 ns on the bridge node at slow, l 1 holds leakage at 1.7 v and 105 c to 4 pa
+* the node rises to about 1.65 v in a trial, above VDDA on the 1.62 v corners, where an lvt pmos gated from
+* VDDA passes 17 na into VCM at ff and 105 c. a standard pmos takes the node down from the top of its range
+* and the nmos carries it the last 0.3 v to VCM.
+xresetn BRIDGE PHI1 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
+* gm/id 15 at vgs 0.72, l 0.5: lvt, two narrow fingers, 76 kohm at slow with vcm at 0.9 v, 1.5 pa off at fast
+* with the node at 0.12 v, drain junction and overlap within the 2.7 ff that Cb allows for
+xresetp BRIDGE PHI1BAR VCM VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* gm/id 2.3 at vsg 1.6, l 0.35: 6 pa off with the node at 1.64 v at ff, 105 c and 1.62 v, 30 na per um at l 0.15
 * logic, pmos at l 0.25 against leakage at 105 c: minimum size on PHI1
 xphi1barp PHI1BAR PHI1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xphi1barn PHI1BAR PHI1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

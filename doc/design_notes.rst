@@ -155,6 +155,23 @@ Power-down leakage of the CDAC logic
    (see the first entry). The logic PMOS are 0.25 um long again, and the column draws 0.80 uA from VDDA in
    power-down at the fast corner (commit 575464d).
 
+Bridge reset PMOS conducting above VDDA
+   At the crossing fast_hot_low (ff, 1.62 V, 105 C) the cdac bench gave trial_settle_lsb = 0.857, against
+   0.002 to 0.031 at the other corners and crossings. In the trial that puts every LSB plate on VREFP the
+   bridge node stood at 1.653 V, 33 mV above the gate of the low-threshold reset PMOS at VDDA, and the PMOS
+   passed 17 nA from the node into VCM. The node fell 12 mV and XT 0.43 mV within the trial. The junctions on
+   the node carried less than 3 pA, and the reference switches hold the bottom plates. The 4 pA of the earlier
+   entry held at 1.98 V only. The reset PMOS is now a standard-threshold device of 0.42 by 0.35 um, which
+   passes 6 pA in the same state. At slow it pulls the node down from the top of its range and fades below
+   about 1.2 V. An NMOS of two 0.5 um fingers at L = 0.5 um takes it the rest of the way, and at slow with VCM
+   at 0.9 V the node ends 0.06 mV from VCM when PHI1 falls. Its junction and overlap keep the bridge weight
+   error within 0.02 LSB of its former value at every corner and crossing, so Cb is unchanged.
+   trial_settle_lsb is now 0.023 at fast_hot_low, the figure of the fast corner, and 0.013 at slow_hot, where
+   it was 0.031. These are schematic runs of the cdac bench at the three sign-off corners and the six
+   crossings, at commit 0a12bb9 and with the change. The levels bench at fast_hot_low, on the extracted core
+   and this CDAC schematic, gives a code error of 0.111 LSB and an INL of 0.001 LSB, with the eight codes 139
+   apart, where the crossings record (b995cbc) gave 0.988 and 0.405.
+
 Comparator core
 ---------------
 
