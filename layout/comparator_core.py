@@ -197,8 +197,9 @@ TRUNK_AT = {"PO": AXIS - 4.9, "PODUMMY": AXIS + 4.9, "VCML": 1.3, "PHI1B": 5.9, 
 # xs2's channel charge, and its length sets the phi1 pedestal on the extracted core
 TRIM = ("PHI1B", "xm1", -0.48, 3.0)
 
-# nets whose trunk is doubled on the mirror lane, so that both sides of the column see it alike
-BOTH_SIDES = {"VCML"}
+# nets whose trunk is doubled on the mirror lane, so that both sides of the column see it alike; the phi2
+# clocks couple into vx and vr as the switches open
+BOTH_SIDES = {"VCML", "PHI2", "PHI2B"}
 
 PORTS = ["XT", "CMP", "VCM", "VBC", "PHI1", "PHI2", "LCLK", "VDDA", "VSS"]
 PROBED = ["PO", "VX", "VR", "PODUMMY", "x1", "x2", "VCML"]
@@ -667,8 +668,9 @@ def route(rows):
             return False
         for other, ox in trunks.items():
             olow, ohigh = min(channels[other]), max(channels[other])
-            if abs(ox - x) < 0.7 - 1e-6 and not (high < olow or ohigh < low):
-                return False
+            for lane in (ox, 2 * AXIS - ox) if other in BOTH_SIDES else (ox,):
+                if abs(lane - x) < 0.7 - 1e-6 and not (high < olow or ohigh < low):
+                    return False
         for quiet, (distance, allowed) in CLEAR.items():
             if quiet == net or net in allowed:
                 continue
@@ -710,6 +712,8 @@ def route(rows):
             candidates = sorted(set(xs) | set(lanes()), key=lambda x: (x not in xs, abs(x - mean)))
         for x in candidates:
             if net not in TRUNK_AT and not free(net, x):
+                continue
+            if net in BOTH_SIDES and net not in TRUNK_AT and (abs(AXIS - x) < 0.7 or not free(net, 2 * AXIS - x)):
                 continue
             if twin:
                 if not free(twin, 2 * AXIS - x) or abs(AXIS - x) < 0.35:
