@@ -242,10 +242,10 @@ def test_schematic_input_device_moves_to_the_gate_port():
 
 def test_flat_core_moves_every_finger():
     broken, gates = azloop.break_gate(FLAT, SCHEMATIC)
-    assert len(gates) == 10
+    assert len(gates) == 8
     assert sum(element.size("w") for element in gates) == pytest.approx(8.0)
     lines = device_lines(broken, "comparator_core_broken")
-    assert sum(words[2] == "xg" for words in lines) == 10
+    assert sum(words[2] == "xg" for words in lines) == 8
     # only the gate capacitor, its channel on phi1b, keeps a gate on xt
     left = [words for words in lines if words[0][0] == "x" and words[2] == "xt"]
     assert [words[1] == words[3] == "xautozero_phi1b" for words in left] == [True]

@@ -11,7 +11,11 @@ SMALL = CASES / "noise_core_small.spice"
 
 # the grouping by instance name that the bench used before the core could be extracted
 BY_NAME = {"xpreamp": "preamp", "xautozero": "switches", "xsample": "switches", "xreference": "reference",
-           "xrr": "reference", "xcr": "reference", "xdr1": "reference", "xdr2": "reference"}
+           "xrr": "reference", "xcr": "reference", "xdr1": "reference", "xdr2": "reference", "xdr3": "reference",
+           "xi7": "switches", "xi8": "switches", "xi9": "switches", "xi10": "switches"}
+
+# the clamp's gate diode and the level replica group by their connections, not by their subcircuit
+BY_PATH = {"xpreamp.xk3": "latch_reset", "xlevel.xa6": "preamp"}
 
 
 def schematic_core():
@@ -96,10 +100,12 @@ def test_block_names_of_a_flat_core():
     devices = noise.core_devices((CASES / "comparator_core_flat.spice").read_text())
     core = noise.core_blocks(devices)
     assert noise.block_of("m.xcomp.x0.msky130_fd_pr__nfet_01v8_lvt", core) == "preamp"
-    assert noise.block_of("r.xcomp.x14.x0.rbody", core) == "preamp"
-    assert noise.block_of("r.xcomp.x31.x0.rbody", core) == "reference"
+    assert noise.block_of("r.xcomp.x12.x0.rbody", core) == "preamp"
+    assert noise.block_of("m.xcomp.x14.msky130_fd_pr__pfet_01v8_lvt", core) == "preamp"
+    assert noise.block_of("r.xcomp.x48.x0.rbody", core) == "reference"
     assert noise.block_of("m.xcomp.x28.msky130_fd_pr__nfet_01v8_lvt", core) == "switches"
-    assert noise.block_of("m.xcomp.x40.msky130_fd_pr__nfet_01v8", core) == "latch_reset"
+    assert noise.block_of("m.xcomp.x40.msky130_fd_pr__pfet_01v8_lvt", core) == "switches"
+    assert noise.block_of("m.xcomp.x67.msky130_fd_pr__nfet_01v8", core) == "latch_reset"
     with pytest.raises(ValueError):
         noise.block_of("m.xcomp.xl2.msky130_fd_pr__nfet_01v8", core)
 
@@ -141,9 +147,9 @@ def test_gate_or_drain_on_the_dummy_side():
 
 def test_schematic_grouped_as_by_name():
     devices, blocks = schematic_core()
-    assert len(blocks) == 47
+    assert len(blocks) == 69
     for path, block in blocks.items():
-        assert block == BY_NAME.get(path.split(".")[0], "latch_reset"), path
+        assert block == BY_PATH.get(path, BY_NAME.get(path.split(".")[0], "latch_reset")), path
 
 
 def test_flat_core_grouped_as_its_schematic():
@@ -155,7 +161,7 @@ def test_flat_core_grouped_as_its_schematic():
         origin += [blocks[path]] * (int(fingers[0].split("=")[1]) if fingers else 1)
     flat = noise.core_blocks(noise.core_devices((CASES / "comparator_core_flat.spice").read_text()))
     placed = {path: block for path, block in flat.items() if not path.startswith("cw")}
-    assert len(placed) == len(origin) == 67
+    assert len(placed) == len(origin) == 89
     for index, block in enumerate(origin):
         assert placed[f"x{index}"] == block, f"x{index}"
 
@@ -165,8 +171,8 @@ def test_latch_input_of_schematic_and_flat_core():
     assert list(schematic) == ["xl2"]
     assert noise.probe("xl2", schematic["xl2"], "gm") == "@m.xcomp.xl2.msky130_fd_pr__nfet_01v8_lvt[gm]"
     flat = noise.latch_inputs(noise.core_devices((CASES / "comparator_core_flat.spice").read_text()))
-    assert list(flat) == ["x41", "x42"]
-    assert noise.probe("x42", flat["x42"], "id") == "@m.xcomp.x42.msky130_fd_pr__nfet_01v8_lvt[id]"
+    assert list(flat) == ["x59", "x60"]
+    assert noise.probe("x60", flat["x60"], "id") == "@m.xcomp.x60.msky130_fd_pr__nfet_01v8_lvt[id]"
 
 
 def test_probe_of_a_plain_mos_card():
@@ -251,7 +257,7 @@ def test_write_deck_fills_the_latch_probes(tmp_path):
     lines = (tmp_path / "noise.spice").read_text().splitlines()
     assert lines[:4] == ["title", '.include "/kit/header.spice"', '.include "/cells.spice"',
                          f'.include "{template.parent / "pixel.spice"}"']
-    gm = ["@m.xcomp.x41.msky130_fd_pr__nfet_01v8_lvt[gm]", "@m.xcomp.x42.msky130_fd_pr__nfet_01v8_lvt[gm]"]
+    gm = ["@m.xcomp.x59.msky130_fd_pr__nfet_01v8_lvt[gm]", "@m.xcomp.x60.msky130_fd_pr__nfet_01v8_lvt[gm]"]
     current = [name.replace("[gm]", "[id]") for name in gm]
     assert lines[5] == "save v(lclk) " + " ".join(gm + current)
     assert lines[6] == "let gm_input = " + " + ".join(gm)
