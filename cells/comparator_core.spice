@@ -99,14 +99,14 @@ xdr3 VSS VDDA PODUMMY VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.5
 * strongarm, its cross-coupled pair and reset devices at minimum size for fast regeneration
 xl1 tail LCLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 * tail switch, l 0.15: evaluates on lclk, two fingers so that the tail diffusion sits on the axis
-xl2 p1 VX tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-* l 0.5: 6 mv offset sigma, lvt so that it still regenerates from vcm at 0.73 v on the slow corner
-xl3 p2 VR tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-* l 0.5: 6 mv offset sigma, lvt as xl2
-xd1 p1 VSS p1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd2 p1 VSS p1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd3 p2 VSS p2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd4 p2 VSS p2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl2 p1 VX tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.4 as=2.4 pd=9.2 ps=9.2
+* l 0.5, w 8: its threshold mismatch sets most of the offset, ten times the cross-coupled pair's per mv
+xl3 p2 VR tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.4 as=2.4 pd=9.2 ps=9.2
+* l 0.5, w 8: as xl2, lvt so that it regenerates from vcml at slow
+xd1 p1 VSS p1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.8 as=1.8 pd=8.9 ps=8.9
+xd2 p1 VSS p1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.8 as=1.8 pd=8.9 ps=8.9
+xd3 p2 VSS p2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.8 as=1.8 pd=8.9 ps=8.9
+xd4 p2 VSS p2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.8 as=1.8 pd=8.9 ps=8.9
 * end dummies of the input pair, so that every finger sees the same diffusion on either side
 xl4 x1 x2 p1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xl5 x2 x1 p2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
