@@ -93,8 +93,9 @@ xdr1 PODUMMY VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=
 * off, copy of xs1's junction on po
 xdr2 PODUMMY VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=4 ad=0.58 as=0.70 pd=6.0 ps=7.0
 * off, copy of xm2's drain on po
-xdr3 VSS VDDA PODUMMY VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* off, copy of xk1's source on po
+xdr3 VDDA VDDA PODUMMY VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* off, copy of xk1's source on po. its drain is on vdda, where podummy sits, because from podummy to vss it
+* leaked 0.7 ua in power-down at fast
 
 * strongarm, its cross-coupled pair and reset devices at minimum size for fast regeneration
 xl1 tail LCLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16

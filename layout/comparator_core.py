@@ -87,7 +87,7 @@ NETS = {
     "xs6": ("VX", "PHI2B", "VCML"), "xs6r": ("VR", "PHI2B", "VCML"),
     "xi7": ("PHI2B", "PHI2", "VDDA"), "xi8": ("PHI2B", "PHI2", "VSS"),
     "xi9": ("PHI2B", "PHI2", "VDDA"), "xi10": ("PHI2B", "PHI2", "VSS"),
-    "xdr1": ("PODUMMY", "VSS", "VSS"), "xdr2": ("PODUMMY", "VSS", "VSS"), "xdr3": ("VSS", "VDDA", "PODUMMY"),
+    "xdr1": ("PODUMMY", "VSS", "VSS"), "xdr2": ("PODUMMY", "VSS", "VSS"), "xdr3": ("VDDA", "VDDA", "PODUMMY"),
     "xk1": ("kc", "G", "PO"), "xk2": ("kc", "VBC", "VSS"), "xk3": ("G", "G", "VDDA"), "xk4": ("G", "VBC", "VSS"),
     "xa1": ("VDDA", "t1"), "xa2": ("t2", "t1"), "xa3": ("t2", "t3"), "xa4": ("VCML", "t3"), "xa5": ("VCML", "ap"),
     "xa6": ("ap", "VBC", "an"), "xa7": ("an", "ap", "VSS"),
