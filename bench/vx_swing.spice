@@ -59,7 +59,7 @@ cw_lclk lclk 0 10f
 
 .control
 set num_threads=1
-save v(xcomp.vx) v(xcomp.po) v(vcm) v(vdda)
+save v(xcomp.vx) v(xcomp.po) v(xcomp.vcml) v(vcm) v(vdda)
 
 * no step, then a step up and a step down
 alterparam ds = 0
@@ -69,7 +69,10 @@ meas tran low min v(xcomp.vx) from=600n to=1.3u
 meas tran high max v(xcomp.vx) from=600n to=1.3u
 meas tran po_t2 find v(xcomp.po) at=560n
 meas tran vcm_t2 find v(vcm) at=560n
-echo "step 0 V: po at the sample $&po_t2, vcm $&vcm_t2, vx from $&low to $&high"
+meas tran vx_reset find v(xcomp.vx) at=530n
+meas tran vcml_reset find v(xcomp.vcml) at=530n
+let reset_t2 = vx_reset - vcml_reset
+echo "step 0 V: po at the sample $&po_t2, vcm $&vcm_t2, vx - vcml before phi2 falls $&reset_t2, vx from $&low to $&high"
 
 alterparam ds = 0.02
 reset
@@ -78,7 +81,10 @@ meas tran low min v(xcomp.vx) from=600n to=1.3u
 meas tran high max v(xcomp.vx) from=600n to=1.3u
 meas tran po_t2 find v(xcomp.po) at=560n
 meas tran vcm_t2 find v(vcm) at=560n
-echo "step 0.02 V: po at the sample $&po_t2, vcm $&vcm_t2, vx from $&low to $&high"
+meas tran vx_reset find v(xcomp.vx) at=530n
+meas tran vcml_reset find v(xcomp.vcml) at=530n
+let reset_t2 = vx_reset - vcml_reset
+echo "step 0.02 V: po at the sample $&po_t2, vcm $&vcm_t2, vx - vcml before phi2 falls $&reset_t2, vx from $&low to $&high"
 
 alterparam ds = -0.02
 reset
@@ -87,8 +93,19 @@ meas tran low min v(xcomp.vx) from=600n to=1.3u
 meas tran high max v(xcomp.vx) from=600n to=1.3u
 meas tran po_t2 find v(xcomp.po) at=560n
 meas tran vcm_t2 find v(vcm) at=560n
-echo "step -0.02 V: po at the sample $&po_t2, vcm $&vcm_t2, vx from $&low to $&high"
+meas tran vx_reset find v(xcomp.vx) at=530n
+meas tran vcml_reset find v(xcomp.vcml) at=530n
+let reset_t2 = vx_reset - vcml_reset
+echo "step -0.02 V: po at the sample $&po_t2, vcm $&vcm_t2, vx - vcml before phi2 falls $&reset_t2, vx from $&low to $&high"
 
+let reset_error_v = abs(tran1.reset_t2)
+if abs(tran2.reset_t2) > reset_error_v
+  let reset_error_v = abs(tran2.reset_t2)
+end
+if abs(tran3.reset_t2) > reset_error_v
+  let reset_error_v = abs(tran3.reset_t2)
+end
+echo "reset_error_v = $&reset_error_v"
 let vx_min_v = tran1.low
 if tran2.low < vx_min_v
   let vx_min_v = tran2.low

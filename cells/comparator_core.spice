@@ -18,7 +18,7 @@ xk1 kc G PO VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 
 * l 0.35, the shortest lvt pmos: sinks the load's 10 ua 0.1 v above its onset
 xk2 kc VBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * switch, off with vbc in power-down, where po sits at vdda
-xk3 G G VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xk3 G G VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * gm/id 4, l 4: diode whose overdrive sets the clamp's distance below vdda
 xk4 G VBC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.15 as=0.15 pd=1.6 ps=1.6
 * gm/id 5, l 6: copy of one finger of the vbc diode, 2 ua
