@@ -274,6 +274,20 @@ VX above VDDA
    clamp reaches the latch's decision before it is built again (signoff sim runs of 2026-12-24). The clamp
    is not in the tree.
 
+   The fourth remedy is in the tree. VX's span over a conversion is a (PO_max - PO_min) plus a times the spread
+   of PO(t2) over both step directions, and on the first drawn core that was 2.17 V at slow_cold_high (PO from
+   0.03 V to VDDA, PO(t2) from 0.33 to 1.05 V, a about 0.74), more than its 1.98 V supply, so no reset level,
+   a replica of the autozero level included, fits VX inside the rails while PO swings to VDDA. Two parts
+   together do. A clamp on PO (xk1, a low-threshold PMOS to VSS through an NMOS that VBC turns off in
+   power-down) has its gate on a static level G that a diode from VDDA sets, so it holds PO about 0.45 V below
+   VDDA at every corner, and because nothing in it is sampled, PO at a trip point is still PO(t2). The reset
+   level VCML comes from a replica of the preamp at a quarter of its current, tapped a fifth of the way up its
+   load, so it sits about 0.2 V above PO's autozero level and in the middle of VX's swing at every corner
+   (0.92 V at slow, 0.88 V at tt, 0.85 V at fast). A prototype on the extracted core of main with these devices
+   added by hand kept VX within 0.15 to 1.83 V at every corner and crossing, and one fresh review of it found
+   the reset switch that could not pass VCML at slow (below). On the column core vx_swing gives 0.26 to 1.51 V
+   at slow, 0.26 to 1.53 V at fast and 0.20 to 1.90 V at slow_cold_high (signoff sim at 2c98cf1).
+
 Column at the fast corner
 -------------------------
 
@@ -376,6 +390,54 @@ Offset found after the sample
    about 16%. What is left at fast is mostly the latch's own offset divided by A k = 18.4 x 0.61, where tt
    has 19.7 x 0.68. The redraw is to raise k with short XT, VX and VR wiring and to match the latch.
 
+
+Core wider than the column
+   The first drawn core was a strip of 127.5 by 26.3 um, 42% of it a channel that carried a track for every
+   net across the cell, and its wiring gave x1/x2, p1/p2, s/r and VX/VR imbalances of 1.4, 1.4, 2.8 and
+   0.6 fF. layout/comparator_core.py now draws a column 14 um wide: rows of devices stacked from the latch at
+   the bottom to the resistors and the level replica at the top, each row with a short channel of its own nets
+   and met3 trunks between rows. The latch, C2 and its dummy, the loads and the PHI2 switches are mirrored
+   about the column's axis, and matched nets are drawn to one length with mirrored trunks.
+
+PHI2 clocks closer to one latch input
+   The first column put the PHI2B inverter on the left and the PHI2 trunk on the right, and the extraction gave
+   VX 0.30 fF to PHI2 and 0.57 fF to PHI2B against VR's 0.75 and 0.76 fF, enough to move VX - VR by several
+   millivolts as the switches open. The inverter is now two minimum inverters, one each side of the axis, and
+   the PHI2 and PHI2B trunks are doubled on mirrored lanes: 0.67 and 0.88 fF against 0.75 and 0.94 fF.
+
+Reset switch that could not pass the latch's reset level
+   With VX and VR reset to VCML (0.914 V at slow) the low-threshold NMOS switch of PHI2 was 0.55 MOhm at
+   ss, 1.62 V, -40 C, where it was 30 kOhm at the 0.80 V of VCM, so VX was not reset by the sample and the
+   step benches on the schematic captured 40% of a rising step and 2% of a falling one (the review's case
+   R-1). Each switch is now a transmission gate with a low-threshold PMOS of w 1, l 0.35 on PHI2B, 18 kOhm
+   there. vx_swing prints VX - VCML just before PHI2 falls, within 2.1 mV at slow (signoff sim at 2c98cf1).
+
+Dummy that leaked in power-down
+   The copy of the clamp's junction on PODUMMY, an off low-threshold PMOS, had its drain on VSS and drew
+   0.70 uA at fast in power-down, which took pd_current on the extracted core from 0.99 to 1.65 uA. Its drain
+   is now on VDDA, where PODUMMY sits, and pd_current is 0.949 uA (signoff sim at b32f864).
+
+C2 bench without a meter on its charge
+   The c2 bench took C2's charge through the core's VCM pin, which no longer carries it once the PHI2 switches
+   go to VCML, and read 1.39 fF. The bench now reaches VX by its name inside the core through a 1 F capacitor
+   to a zero-volt meter, open at the operating point, and C2 is the charge that PO's swing drives into VX.
+
+Offset of the column core
+   The first column core gave 3.12, 2.61 and 3.95 LSB at tt, slow and fast (20 samples each, signoff sim at
+   58efd3a), against the 4 LSB row and the 3 LSB aim. A gate offset of 5 mV on one device at a time, on the
+   extracted core at tt, moved the trip by 0.625 LSB for the latch input pair, 0.062 LSB for the cross-coupled
+   NMOS and less than the bench's 1/64 LSB for the cross-coupled PMOS. The input pair's threshold mismatch
+   is most of the offset at every corner, divided by A k a (19.8 x 0.684 x 0.716 at tt, 20.6 x 0.738 x 0.742 at
+   slow and 18.0 x 0.618 x 0.685 at fast, a being the divider at the latch). The pair is now w 8 in two fingers
+   each, which gave 2.18, 1.74 and 2.81 LSB on the same seeds (signoff sim at e367102). The gate capacitance
+   lowers a to 0.643, 0.674 and 0.608. Fast has the lowest A k a, so it stays the worst corner.
+
+Clamp near the trip after a falling step
+   With its diode at l 4 the PO clamp began about 1.15 V at slow, and after a falling 20 mV step PO sits at
+   0.9 V at the sample, where the clamp drew 0.68 uA and halved the preamp's gain near the trip (the review's
+   findings). The trip is still PO(t2), since the clamp is static, so the capture holds, but the latch's
+   offset and noise count double in that case. The diode is now at l 3: PO(t2) after a falling step at slow
+   moves from 0.899 to 0.914 V, and VX's highest point rises by 0.04 V (vx_swing at 2c98cf1).
 
 Column model
 ------------

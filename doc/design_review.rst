@@ -407,8 +407,8 @@ Review of the drawn core in the column
 The landing that drew comparator_core and put its extraction in the column was read against the
 specification by a reviewer who had no part in it, from its netlists, benches, layout script and the tables
 of a full run, with short runs of the offset bench at fast and tt. Cases S-2 to S-5 (a core that fits the
-column, latch matching, the divider at the latch and VX inside the rails) are for the redraw of the core and
-stand in signoff/pending. The covering runs below are named in the last column.
+column, latch matching, the divider at the latch and VX inside the rails) were met by redrawing the core,
+after the plan change of S-5 had a review of its own (below). The covering runs are named in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -434,6 +434,44 @@ stand in signoff/pending. The covering runs below are named in the last column.
        drawn core of the run at 563a113 and its 20 seeds gave 2.79, 2.41 and 4.16 LSB against the staircase's
        2.73, 2.36 and 5.31, and with the droop cut but before the converting VCM divider 3.14, 2.62 and 4.21
        (signoff sim at 87169ac).
+   * - S-2
+     - The drawn core was a strip of 127.5 by 26.3 um (3354 um2), 42% of it a channel with one track a net,
+       where a column readout is narrow and tall.
+     - serious
+     - The core is drawn as a column 14 um wide with a short channel above each row of devices and met3 trunks
+       between rows. The layout script prints the width and height and stops above 20 um.
+     - make layout: 14.00 by 175.56 um ({AREA} um2 in signoff/core.toml), DRC clean and LVS matched in the
+       full run at {RUN}.
+   * - S-3
+     - The latch input fingers saw unequal diffusion lengths, the latch had no end dummies, p1 and p2 had
+       unequal diffusion, the cross-coupled PMOS sat in two wells, and x1/x2, p1/p2 and s/r differed by 1.4,
+       1.4 and 2.8 fF of wiring.
+     - serious
+     - The latch is mirrored about its tail. The input pair is two islands, dummy-A-B-dummy and its mirror, so
+       every finger sees diffusion lengths of 1.55 and 2.65 um, one each side, and p1 and p2 each have 8.4 um2
+       of diffusion. Every latch PMOS shares one well. The c2 bench's post script prints the extracted wiring
+       of each matched pair, in signoff/core.toml and signoff/weir.toml.
+     - make layout prints the diffusion lengths of each finger and stops if the LOD terms differ; the c2 bench
+       of the full run at {RUN}: x1/x2 8.68 and 8.61 fF, p1/p2 8.84 and 8.80, s/r 6.30 and 6.27, VX/VR 10.22
+       and 10.24, PO/PODUMMY 19.41 and 19.18 fF, the largest difference 0.23 fF.
+   * - S-4
+     - VX and VR carried 14.5 and 15.1 fF of wiring with 3.7 fF between them and XT 4.4 fF, so the divider
+       at the latch fell to 0.62 against 0.86 on the schematic.
+     - serious
+     - C2 and its dummy sit side by side above the PHI2 switches and the latch, with a VSS line on met4 between
+       their top plates and VSS tracks between VX and VR. XT is local to the preamp input. The offset bench
+       prints A, k and the divider at the latch. The input pair was then doubled for offset, and its gate
+       capacitance lowers the divider again.
+     - offset in the full run at {RUN}: VX/VR wiring 10.2 fF each with 0.73 fF between them, XT 3.4 fF;
+       A, k and a {AKA}.
+   * - S-5
+     - VX left the rails in levels, step and vx_swing, up to 2.362 V at a crossing, after three remedies.
+     - serious
+     - VX and VR reset to VCML, from a replica of the preamp at a quarter of its current, and a static clamp
+       holds PO about 0.45 V below VDDA. The replica alone cannot do it: VX's span over a conversion was
+       2.17 V at slow_cold_high against its 1.98 V supply. The change had a review of its own (R-1 to R-4).
+     - vx_swing, levels and step in the full run at {RUN} and at every crossing (doc/crossings.rst):
+       {VXRANGE}.
    * - S-6
      - VCM settles over microseconds after release, and the code at fast moves from 464 to 465 with it.
      - moderate
@@ -574,6 +612,59 @@ VCM's steps at the PDA edges under 6 mV and its start-up within 1.5 us.
        level, and VCM's range is set again with it (vcm_level in signoff/pending).
      - wake at slow in the review: every code steady, VCM 0.8045 V at the first sample.
 
+Review of the latch reset level and the PO clamp
+------------------------------------------------
+
+The plan's remedy for case S-5, the latch's reset level from a replica of the preamp's autozero level, was
+changed before it was built: the replica is tapped 0.2 V above that level and a static clamp holds PO below
+VDDA. The change was given to one reviewer who had no part in it, with the specification. It ran the step,
+step_falling, wake and pd_current benches on the changed schematic and on main's for comparison, and its own
+decks on main's extracted core with the new devices added by hand, at every corner and crossing, among them
+a ramp that finds the trip point after a 20 mV step either way. It found operating points at every corner,
+wake-up unchanged (0.954 us at slow), VCML and G settled within the wake-up, VX within 0.18 to 1.84 V,
+capture of 97.5 to 105% at every corner but slow, the latch deciding within 2.94 ns near the trip point, power
+at tt 174.9 uW and the replica's noise common to VX and VR.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by, result
+   * - R-1
+     - VCML is 0.914 V at slow, where the low-threshold NMOS reset switch is 0.62 MOhm, so VX was not reset by
+       the sample: the step benches at slow on the schematic captured 40.0% of a rising step and 1.95% of a
+       falling one, and the no-step trip moved 1.9 LSB on the extracted prototype.
+     - serious
+     - Each reset switch is a transmission gate with a low-threshold PMOS (w 1, l 0.35) on PHI2B, made by two
+       minimum inverters, one each side of the axis. vx_swing prints VX - VCML just before PHI2 falls.
+     - vx_swing at slow at 2c98cf1: VX within 2.1 mV of VCML. step and step_falling in the full run at {RUN}
+       and at the crossings: {STEPS}.
+   * - R-2
+     - The copy of the clamp's junction on PODUMMY, an off low-threshold PMOS from PODUMMY to VSS, drew 0.705 uA
+       in power-down at fast (pd_current 1.503 uA on the schematic against 0.798 uA on main).
+     - moderate
+     - Its drain is on VDDA, where PODUMMY sits.
+     - pd_current on the extracted core at b32f864: 0.949 uA at fast; {PD} in the full run at {RUN}.
+   * - R-3
+     - The schematic did not describe the drawn core: ten fingers of the input device against eight, and end
+       dummies on p2 that the old drawing had no place for.
+     - minor
+     - The core is redrawn from this schematic (cases S-2 and S-3).
+     - LVS matched in signoff/core.toml in the full run at {RUN}.
+   * - R-4
+     - The clamp is not off at PO(t2) after a falling step: at slow it drew 0.68 uA with PO(t2) at 0.915 V,
+       about the load's conductance, so the preamp's gain near that trip roughly halves.
+     - moderate
+     - The trip is still PO(t2), since the clamp is static, so capture holds. The clamp's diode is at l 3
+       instead of 4, which moves its onset up: PO(t2) after a falling step at slow is 0.914 V against 0.899 V
+       on the extracted core. The latch's offset and noise for such a sample still count more than at a DC
+       input.
+     - step_falling at slow at the crossings and in the review's ramp with transmission gates: 100% at slow.
+
 Changes to the plan since the review
 ------------------------------------
 
@@ -585,8 +676,12 @@ those in the review of this landing's changes above.
   lost two thirds of its gain 0.1 V from its autozero point. The preamp current now follows VDDA - PO, and VBP is
   generated but no longer used by comparator_core.
 * The cascode does not limit PO's low swing. A bit trial pulls PO to about 55 mV at the fast corner.
-* The bridge node is reset through a low-threshold transmission gate rather than an NMOS alone.
-* The layout of comparator_core adds wiring capacitance to XT (4.5 fF), VX and VR (about 14 fF each), x1 and
-  x2 (12 to 14 fF). k at the fast corner falls from 0.65 to 0.55 and the offset there rises above its row.
+* The bridge node is reset through a transmission gate rather than an NMOS alone: a low-threshold NMOS in two
+  fingers of l 0.5 and a standard-threshold PMOS of l 0.35, which stays off with the bridge node above a
+  1.62 V supply at 105 C.
+* comparator_core is drawn as a column 14 um wide. Its wiring adds 3.4 fF to XT, 10.2 fF to VX and to VR and
+  8.7 fF to x1 and to x2, and the divider at the latch is 0.61 to 0.67 over the corners.
+* VX and VR reset to VCML, a replica of the preamp's autozero level 0.2 V up its load, through transmission
+  gates, and a static clamp holds PO about 0.45 V below VDDA (review of the latch reset level above).
 * The pixel's row switch is a 3.3 V PMOS, so ROW is active low. A fully-on 3.3 V NMOS has negative thermal noise in
   the kit's model, which would void the noise estimate.
