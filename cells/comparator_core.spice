@@ -12,16 +12,16 @@ xcl PO VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 
 * clamp, off near the trip point
 * po rises to vdda whenever xt lies below its trip point, and c2 copies that swing onto vx. this clamp holds po
-* about 0.45 v below vdda at every corner, never reaching the 0.3 v about po's autozero level where a trial
-* decides. its gate is static, so po at the trip point is po at the sample whatever current it takes.
+* about 0.45 v below vdda at every corner, above the levels where a trial decides. its gate is static, so po at
+* a trip point is po at the sample whatever current it takes.
 xk1 kc G PO VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* l 0.35, the shortest lvt pmos: sinks the load's 10 ua 0.1 v above its onset
+* l 0.35, the shortest lvt pmos: 15 pa at the autozero point at tt
 xk2 kc VBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * switch, off with vbc in power-down, where po sits at vdda
 xk3 G G VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* gm/id 4, l 4: diode whose overdrive sets the clamp's distance below vdda
+* gm/id 3, l 3: diode whose overdrive sets the clamp's distance below vdda
 xk4 G VBC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.15 as=0.15 pd=1.6 ps=1.6
-* gm/id 5, l 6: copy of one finger of the vbc diode, 2 ua
+* gm/id 4, l 6: copy of one finger of the vbc diode, 2 ua
 .ends comparator_preamp
 
 .subckt comparator_level VCML VBC VDDA VSS
@@ -34,9 +34,9 @@ xa4 t3 VCML VSS sky130_fd_pr__res_high_po_0p35 l=37.6
 xa5 VCML ap VSS sky130_fd_pr__res_high_po_0p35 l=37.6
 * four times the preamp load in five equal strips
 xa6 ap VBC an VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* one finger of the cascode
+* gm/id 14, l 0.25: one finger of the cascode
 xa7 an ap VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-* two fingers of the input device, diode-connected as in autozero
+* gm/id 19, l 0.15: two fingers of the input device at its current density, diode-connected as in autozero
 .ends comparator_level
 
 .subckt comparator_autozero PO XT VCM PHI1 VDDA VSS

@@ -17,7 +17,7 @@ pixel (bench) --COL (1 pF)--+--[sf_load]           VREFP VREFN (bench)
                                       |               |
                                       +-[preamp, -A]--+--PO--||C2||--VX--[StrongARM]--[SR]--CMP
                                                                      |
-                                                            PHI2 to VCM
+                                                            PHI2 to VCML (replica of PO at autozero)
 [bias_gen] IREF, PDA -> VBN, VBNC (sf_load), VBC (preamp), VCM
 [controller] CLK, RSTN, PD, CMP -> PDA, SAMPLE, PHI1, PHI2, LCLK, D[9:0], DOUT[9:0], DRDY
 ```
@@ -172,20 +172,20 @@ beside XT's riser, with xs4, takes back xs2's channel charge, and its length set
 | convert_tt, convert, inl | bench/levels.spice | levels.code_error_max_lsb, levels.inl_max_lsb | python/weir/post.py levels |
 | step_capture | bench/step.spice | step.capture_pct | python/weir/post.py step |
 | none (the step downward) | bench/step_falling.spice | step_falling.capture_pct | python/weir/post.py step (`signoff sim` only) |
-| offset | bench/offset.spice | offset.offset_lsb, with pedestal_mv, po_shift_mv, latch_ns, divider_k, gain and xt_drift_mv_us | python/weir/post.py op |
+| offset | bench/offset.spice | offset.offset_lsb, with pedestal_mv, po_shift_mv, latch_ns against half_clock_ns, undecided_trials, vcml_sampled, divider_k, gain, divider_latch and xt_drift_mv_us | python/weir/post.py op |
 | noise | bench/noise.spice | noise.vn_uv | python/weir/noise.py (runs the deck) |
 | wakeup, wakeup_1us | bench/wake.spice | wake.wakeup_us | python/weir/post.py wake |
 | pd_current | bench/pd_current.spice | pd_current.ivdda_ua | python/weir/post.py op |
 | power | bench/power.spice | power.p_uw | python/weir/post.py op |
 | c1 | bench/cdac.spice | cdac.c1_ff | python/weir/post.py op |
-| c2 (both configurations) | bench/c2.spice | c2.c2_ff | python/weir/post.py op |
+| c2 (both configurations) | bench/c2.spice | c2.c2_ff, and the extracted wiring of each matched pair of nets | python/weir/post.py c2 |
 | az_phase_margin | bench/az_loop.spice | az_loop.pm_deg | python/weir/azloop.py (runs the deck) |
 | reset_test | rtl/reset_tb.sv in Icarus | reset.unknown_outputs | |
 | model_match | bench/model_cdac.spice, bench/model_core.spice, bench/model_column.spice, bench/levels.spice | model.match_max_lsb | python/weir/model.py match (runs the decks and the model) |
 | model_sndr (stretch) | bench/model_cdac.spice, bench/model_column.spice, bench/noise.spice | model_sndr.sndr_db | python/weir/model.py sndr |
 | logic_bench | rtl/logic_tb.sv in Verilator | logic.failures | |
 | flow rows | flow/config.mk, flow/controller.sdc | flow.router_violations, flow.derate_pct, flow.*_slack_*_ns | flow/run.py (runs the stock flow and OpenSTA) |
-| none (VX swing, open) | bench/vx_swing.spice | vx_swing.vx_min_v, vx_swing.vx_max_v, vx_swing.margin_v | (`signoff sim` and `make crossings` only, since `signoff run` runs benches with rows) |
+| none (VX swing) | bench/vx_swing.spice | vx_swing.vx_min_v, vx_swing.vx_max_v, vx_swing.margin_v, vx_swing.reset_error_v | (`signoff sim` and `make crossings` only, since `signoff run` runs benches with rows) |
 
 The two step decks set their pedestals and the sign of the step and share bench/step_frames.spice. The whole-column decks share bench/harness.spice, which runs them in gear integration with KLU at the reltol
 that each deck sets (3e-4), and bench/replica.spice, which finds the floating-diffusion level for each column voltage on a replica of the
