@@ -26,9 +26,11 @@ xcomp xt cmp vcm vbc phi1 phi2 lclk vdda 0 comparator_core
 
 * ac ground and meter on vx inside the core
 * vx has no port, so the bench reaches it by its hierarchical name through a capacitor that is open at the
-* operating point, and c2 is the charge that po's swing drives into vx
+* operating point, and c2 is the charge that po's swing drives into vx. vcml is held at ac ground the same
+* way, so that po's coupling to vcml does not reach vx through the closed phi2 switch.
 chold xcomp.vx hold 1
 vmeter hold 0 0
+cvcml xcomp.vcml 0 1
 
 * estimated wire and flip-flop loads of the column
 cw_xt xt 0 2f

@@ -16,7 +16,7 @@ X12 VDDA po VSS sky130_fd_pr__res_high_po_0p35 l=47
 X13 po VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 X14 xpreamp_kc xpreamp_g po VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 X15 xpreamp_kc VBC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-X16 xpreamp_g xpreamp_g VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+X16 xpreamp_g xpreamp_g VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 X17 xpreamp_g VBC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.15 as=0.15 pd=1.6 ps=1.6
 X18 xautozero_phi1b PHI1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 X19 xautozero_phi1b PHI1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -56,17 +56,17 @@ X52 podummy VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.145 as=0.175 pd=
 X53 podummy VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.145 as=0.175 pd=1.5 ps=1.75
 X54 podummy VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.145 as=0.175 pd=1.5 ps=1.75
 X55 podummy VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.145 as=0.175 pd=1.5 ps=1.75
-X56 VSS VDDA podummy VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+X56 VDDA VDDA podummy VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 X57 tail LCLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
 X58 tail LCLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
-X59 p1 vx tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58
-X60 p1 vx tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58
-X61 p2 vr tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58
-X62 p2 vr tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58
-X63 p1 VSS p1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-X64 p1 VSS p1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-X65 p2 VSS p2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-X66 p2 VSS p2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+X59 p1 vx tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.2 as=1.2 pd=4.6 ps=4.6
+X60 p1 vx tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.2 as=1.2 pd=4.6 ps=4.6
+X61 p2 vr tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.2 as=1.2 pd=4.6 ps=4.6
+X62 p2 vr tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.2 as=1.2 pd=4.6 ps=4.6
+X63 p1 VSS p1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.8 as=1.8 pd=8.9 ps=8.9
+X64 p1 VSS p1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.8 as=1.8 pd=8.9 ps=8.9
+X65 p2 VSS p2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.8 as=1.8 pd=8.9 ps=8.9
+X66 p2 VSS p2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.8 as=1.8 pd=8.9 ps=8.9
 X67 x1 x2 p1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 X68 x2 x1 p2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 X69 x1 x2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -87,8 +87,9 @@ X83 q5 s VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 X84 qb q q5 VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 X85 qb s VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 X86 qb q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-X87 CMP qb VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-X88 CMP qb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+X87 q PHI2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+X88 CMP qb VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+X89 CMP qb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cw0 XT 0 1.3e-15
 Cw1 PO 0 2.1e-15
 Cw2 VX PO 4e-16
