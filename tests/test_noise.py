@@ -124,6 +124,15 @@ def test_phases_follow_inverters_only():
     assert noise.phase_nets(devices) == {"phi1", "phi2", "phb"}
 
 
+def test_a_hold_device_on_a_phase_drives_no_phase():
+    head, tail = SMALL.read_text().rsplit(".ends", 1)
+    text = (head + "xhold q PHI2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+            "xnext qb q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends" + tail)
+    devices = noise.core_devices(text)
+    assert devices["xhold"].nodes[:3] == ["q", "phi2", "vss"]
+    assert noise.phase_nets(devices) == {"phi1", "phi2", "phb"}
+
+
 def test_grouping_by_connections():
     blocks = noise.core_blocks(noise.core_devices(SMALL.read_text()))
     assert blocks == {

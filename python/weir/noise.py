@@ -137,13 +137,16 @@ def phase_nets(devices):
     """PHI1, PHI2 and every net that an inverter chain drives from them."""
     phases = {"phi1", "phi2"}
     while True:
-        driven = set()
+        rails = {}
         for element in devices.values():
             if not azloop.is_mos(element) or element.nodes[1] not in phases:
                 continue
             channel = {element.nodes[0], element.nodes[2]}
             if len(channel & SUPPLIES) == 1:
-                driven |= channel - SUPPLIES
+                for node in channel - SUPPLIES:
+                    rails.setdefault(node, set()).update(channel & SUPPLIES)
+        # an inverter pulls its output to both rails; a single device that only holds a node is no driver
+        driven = {node for node, found in rails.items() if "vdda" in found and len(found) > 1}
         if driven <= phases:
             return phases
         phases |= driven
