@@ -150,16 +150,18 @@ set z_vr_imag = $&z_vr_imag
 destroy all
 
 * latch integration from lclk rising with both inputs at vcml
-* the integration ends when x1 has fallen by a pmos threshold and the cross-coupled pair takes over
+* the integration ends when x1 or x2, whichever falls first, has fallen by a pmos threshold and the
+* cross-coupled pair takes over
 * 1e6 h on xt stopped the fast corner's first time step, and 1 h is still open over 8 ns
 * the latch input on vx, all its fingers, is found by weir.noise in the netlist
-save v(lclk) v(xcomp.x1) LATCH_PROBES
+save v(lclk) v(xcomp.x1) v(xcomp.x2) LATCH_PROBES
 alter lxt 1
 tran 2p 8n
 let half = $supply/2
 let trip = $supply - 0.45
 meas tran t_clock when v(lclk)=half rise=1
-meas tran t_trip when v(xcomp.x1)=trip fall=1
+let x_low = (v(xcomp.x1) + v(xcomp.x2) - abs(v(xcomp.x1) - v(xcomp.x2))) / 2
+meas tran t_trip when x_low=trip fall=1
 let gm_input = LATCH_GM
 let id_input = LATCH_ID
 meas tran gm_latch avg gm_input from=t_clock to=t_trip
