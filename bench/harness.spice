@@ -7,6 +7,10 @@
 * gear, not trapezoidal integration, which at reltol 1e-3 flipped a flip-flop's slave latch as cmp fell
 .options klu method=gear
 
+* the comparator's sr latch starts each transient with its q low. nothing resolves it in power-down, and at
+* ff, 1.62 v, 105 c the operating point otherwise sat with both nor gates halfway and drew 60 ua
+.ic v(xcol.xcomp.q)=0
+
 * supplies and bench references
 vdda vdda_s 0 {vdd}
 rdda vdda_s vdda 0.5

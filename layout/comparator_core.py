@@ -73,7 +73,6 @@ SIZES = {
     "xq8": ("nfet", 0.42, 0.15, 1),
     "xo1": ("pfet", 2, 0.15, 1),
     "xo2": ("nfet", 1, 0.15, 1),
-    "xq9": ("nfet", 0.42, 0.15, 1),
 }
 
 # drain, gate, source (mos); top, bottom (mim); bottom end, top end (res)
@@ -102,7 +101,7 @@ NETS = {
     "xb3": ("r", "x2", "VDDA"), "xb4": ("r", "x2", "VSS"),
     "xq1": ("q1", "r", "VDDA"), "xq2": ("q", "qb", "q1"), "xq3": ("q", "r", "VSS"), "xq4": ("q", "qb", "VSS"),
     "xq5": ("q5", "s", "VDDA"), "xq6": ("qb", "q", "q5"), "xq7": ("qb", "s", "VSS"), "xq8": ("qb", "q", "VSS"),
-    "xo1": ("CMP", "qb", "VDDA"), "xo2": ("CMP", "qb", "VSS"), "xq9": ("q", "PHI2", "VSS"),
+    "xo1": ("CMP", "qb", "VDDA"), "xo2": ("CMP", "qb", "VSS"),
     "xcl": ("PO", "VSS"), "xc2": ("VX", "PO"), "xc2r": ("VR", "PODUMMY"), "xcr": ("PODUMMY", "VSS"),
     "xrl": ("PO", "VDDA"), "xrr": ("PODUMMY", "VDDA"),
 }
@@ -113,7 +112,6 @@ LEFT = 1.1
 
 # rows from the bottom of the column up; a flipped row has its rail on top and its drains and gates below
 ROWS = [
-    ("latch_hold_n", "nfet", False),
     ("latch_out_n", "nfet", False),
     ("latch_out_p", "pfet", True),
     ("latch_buffer_p", "pfet", False),
@@ -152,7 +150,6 @@ PAIRS = {
 
 # other devices by the left edge of their box
 SINGLES = {
-    "latch_hold_n": [("xq9", AXIS - 1.285)],
     "latch_out_n": [("xo2", AXIS - 1.285)],
     "latch_out_p": [("xo1", AXIS - 1.285)],
     "latch_n": [("xl1", AXIS - 1.52)],

@@ -14,8 +14,8 @@ BY_NAME = {"xpreamp": "preamp", "xautozero": "switches", "xsample": "switches", 
            "xrr": "reference", "xcr": "reference", "xdr1": "reference", "xdr2": "reference", "xdr3": "reference",
            "xi7": "switches", "xi8": "switches", "xi9": "switches", "xi10": "switches"}
 
-# the clamp's gate diode, the level replica and the latch hold on phi2 group by their connections
-BY_PATH = {"xpreamp.xk3": "latch_reset", "xlevel.xa6": "preamp", "xq9": "switches"}
+# the clamp's gate diode and the level replica group by their connections, not by their subcircuit
+BY_PATH = {"xpreamp.xk3": "latch_reset", "xlevel.xa6": "preamp"}
 
 
 def schematic_core():
@@ -156,7 +156,7 @@ def test_gate_or_drain_on_the_dummy_side():
 
 def test_schematic_grouped_as_by_name():
     devices, blocks = schematic_core()
-    assert len(blocks) == 70
+    assert len(blocks) == 69
     for path, block in blocks.items():
         assert block == BY_PATH.get(path, BY_NAME.get(path.split(".")[0], "latch_reset")), path
 
@@ -170,7 +170,7 @@ def test_flat_core_grouped_as_its_schematic():
         origin += [blocks[path]] * (int(fingers[0].split("=")[1]) if fingers else 1)
     flat = noise.core_blocks(noise.core_devices((CASES / "comparator_core_flat.spice").read_text()))
     placed = {path: block for path, block in flat.items() if not path.startswith("cw")}
-    assert len(placed) == len(origin) == 90
+    assert len(placed) == len(origin) == 89
     for index, block in enumerate(origin):
         assert placed[f"x{index}"] == block, f"x{index}"
 
