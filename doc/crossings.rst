@@ -50,11 +50,12 @@ figure below is compared with its limit by hand.
 Results
 -------
 
-Runs of 2026-12-25 with the circuits, benches and layout of b995cbc, each bench run at every crossing by
-``signoff sim`` with ``--samples 0`` on the extracted core, as ``make crossings`` runs it, two benches at a
-time. The model bench ran again at three crossings with the mend of 303bdad (see below). The findings below
-name each figure that breaks its limit or the plan. The power row holds at tt only, and no row judges the
-falling step or VX.
+Runs of 2026-12-25, each bench at every crossing by ``signoff sim`` with ``--samples 0`` on the extracted
+core, as ``make crossings`` runs it. levels, step, step_falling, wake, power, model and model_sndr ran with
+the circuits and layout of 2c98cf1, before the column harness set the comparator's latch state, and cdac with
+those of c9bcf49. pd_current, c2, vx_swing, offset, az_loop and noise ran at 352e5bc, whose extracted core
+has the same wiring capacitance on every matched net as 2c98cf1's (printed by the c2 bench). The power row
+holds at tt only, and no row judges the falling step or VX.
 
 .. list-table::
    :header-rows: 1
@@ -67,32 +68,32 @@ falling step or VX.
      - slow_cold_high
      - fast_cold_low
    * - levels code_error_max_lsb (5.5)
-     - 0.113
-     - 0.988
+     - 0.116
      - 0.114
-     - 0.107
-     - 0.107
-     - 0.991
+     - 0.115
+     - 0.111
+     - 0.312
+     - 0.113
    * - levels inl_max_lsb (1.5)
      - 0.001
-     - 0.405
+     - 0.001
      - 0.001
      - 0.000
-     - 0.000
-     - 0.405
+     - 0.298
+     - 0.001
    * - step capture_pct (95)
-     - 96.68
-     - 103.52
-     - 98.63
+     - 99.61
      - 103.52
      - 99.61
+     - 101.56
      - 99.61
+     - 100.59
    * - step_falling capture_pct
-     - failed
-     - 97.66
+     - 95.70
+     - 98.64
      - 99.61
-     - 94.73
-     - 97.66
+     - 95.70
+     - 98.63
      - 99.61
    * - wake wakeup_us (2)
      - 0.954
@@ -102,61 +103,96 @@ falling step or VX.
      - 0.954
      - 0.954
    * - power p_uw (200 at tt)
-     - 136.2
-     - 154.5
-     - 146.2
-     - 206.2
-     - 189.7
-     - 142.9
+     - 148.1
+     - 167.9
+     - 160.2
+     - 222.1
+     - 206.6
+     - 157.3
    * - model match_max_lsb (1)
      - 0
-     - 1
+     - 0
      - 0
      - 0
      - 0
      - 0
    * - model_sndr sndr_db (56, stretch)
-     - 59.33
-     - 58.77
-     - 59.58
-     - 59.68
-     - 60.43
-     - 59.78
+     - 59.15
+     - 58.67
+     - 59.52
+     - 59.62
+     - 60.47
+     - 59.66
    * - noise vn_uv (300), at the crossing's temperature
-     - 182.4
-     - 227.5
-     - 163.2
-     - 159.8
-     - 109.8
-     - 154.7
+     - 188.6
+     - 235.1
+     - 166.4
+     - 164.2
+     - 112.5
+     - 161.3
    * - offset_lsb, no mismatch (4)
-     - 0.03
-     - 0.46
      - 0.17
-     - 0.11
-     - 0.03
-     - 0.48
+     - 0.16
+     - 0.15
+     - 0.17
+     - 0.09
+     - 0.16
    * - offset xt_drift_mv_us
-     - -0.0434
-     - -0.0587
-     - -0.0272
+     - -0.0433
+     - -0.0588
+     - -0.0273
      - -0.0404
      - -0.0188
-     - -0.0229
+     - -0.0232
    * - offset pedestal_mv
-     - 1.7
-     - 0.5
-     - 4.5
-     - -1.6
-     - 1.7
-     - 2.1
+     - 2.6
+     - 0.2
+     - 6.9
+     - -3.1
+     - 2.6
+     - 3.5
    * - offset latch_ns
-     - 3.04
-     - 2.38
-     - 6.14
-     - 1.23
-     - 1.46
-     - 3.43
+     - 2.70
+     - 2.66
+     - 3.14
+     - 1.55
+     - 1.44
+     - 2.10
+   * - offset divider_k
+     - 0.741
+     - 0.620
+     - 0.617
+     - 0.737
+     - 0.733
+     - 0.617
+   * - offset gain
+     - 15.2
+     - 14.9
+     - 19.7
+     - 19.3
+     - 25.8
+     - 19.3
+   * - offset divider_latch
+     - 0.675
+     - 0.606
+     - 0.606
+     - 0.676
+     - 0.677
+     - 0.605
+   * - offset undecided_trials
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - offset vcml_sampled (V)
+     - 0.844
+     - 0.762
+     - 0.930
+     - 0.836
+     - 1.004
+     - 0.842
    * - cdac c1_ff (64)
      - 59.84
      - 34.77
@@ -165,95 +201,134 @@ falling step or VX.
      - 59.84
      - 34.77
    * - cdac trial_settle_lsb
-     - 0.031
-     - 0.857
+     - 0.013
+     - 0.023
      - 0.004
      - 0.013
      - 0.002
      - 0.004
    * - cdac bridge_max_v
-     - 1.658
-     - 1.657
-     - 1.650
-     - 1.655
-     - 1.650
-     - 1.652
+     - 1.653
+     - 1.643
+     - 1.647
+     - 1.646
+     - 1.647
+     - 1.645
    * - c2 c2_ff (50)
-     - 47.89
-     - 36.04
-     - 36.06
-     - 47.89
-     - 47.91
-     - 36.07
+     - 46.02
+     - 34.19
+     - 34.19
+     - 46.02
+     - 46.02
+     - 34.19
    * - az_loop pm_deg (60)
+     - 83.7
+     - 84.7
+     - 58.3
      - 86.1
-     - 86.9
-     - 58.8
-     - 87.5
-     - 85.6
-     - 85.6
+     - 83.1
+     - 83.3
    * - pd_current ivdda_ua (2)
-     - 0.082
-     - 0.432
+     - 0.089
+     - 0.610
      - 0.017
-     - 0.992
+     - 1.143
      - 0.079
      - 0.081
+   * - VX in levels, lowest (V)
+     - 0.364
+     - 0.330
+     - 0.478
+     - 0.329
+     - 0.468
+     - 0.419
    * - VX in levels, highest (V)
-     - 1.611
-     - 1.596
-     - 1.507
-     - 2.173
-     - 2.047
-     - 1.568
+     - 1.162
+     - 1.093
+     - 1.291
+     - 1.425
+     - 1.608
+     - 1.213
+   * - VX in step, lowest (V)
+     - 0.420
+     - 0.385
+     - 0.505
+     - 0.374
+     - 0.494
+     - 0.446
+   * - VX in step, highest (V)
+     - 1.293
+     - 1.181
+     - 1.452
+     - 1.580
+     - 1.873
+     - 1.365
+   * - VX in step_falling, lowest (V)
+     - 0.353
+     - 0.355
+     - 0.423
+     - 0.333
+     - 0.382
+     - 0.387
+   * - VX in step_falling, highest (V)
+     - 1.142
+     - 1.066
+     - 1.283
+     - 1.388
+     - 1.594
+     - 1.201
+   * - VX in vx_swing, lowest (V)
+     - 0.257
+     - 0.257
+     - 0.357
+     - 0.196
+     - 0.261
+     - 0.301
    * - VX in vx_swing, highest (V)
-     - 1.784
-     - 1.725
-     - 1.668
-     - 2.374
-     - 2.351
-     - 1.739
+     - 1.325
+     - 1.212
+     - 1.457
+     - 1.631
+     - 1.895
+     - 1.376
 
 Findings
 --------
 
-Operating point at ff, 1.62 V, -40 C
-   Every bench reaches a converged operating point at fast_cold_low and at every other crossing, and no
-   run's log shows ngspice's transient fallback. levels there gives a code error of 0.991 LSB and an INL of
-   0.405 LSB, wake-up is 0.954 us and the step capture 99.61%.
+Every bench reaches a converged operating point and its end at every crossing, and no run's log shows
+ngspice's transient fallback. The model matches the transistors' codes exactly at all six.
 
-Step downward at slow_hot
-   The falling-step deck stops at slow_hot on its own check that the pedestals lie a quarter LSB apart: the
-   first two read 0.97320 and 0.97367 V, 0.47 mV apart where 0.195 mV is set. The plain frame that follows a
-   stepped one comes out about 0.28 mV high, so the column has not returned to its level after the 20 mV
-   move back up. The cause is not traced. At fast_passives_high the falling step reads 94.73%. No row judges
-   the falling step, and the rising step reads 103.52% there.
+VX inside the rails
+   VX stays between 0.196 V (vx_swing at fast_passives_high) and 1.895 V (vx_swing at slow_cold_high, VDDA
+   1.98 V) over the conversions of levels, step, step_falling and vx_swing at every crossing. The latch's
+   reset level VCML is 0.76 V at fast_hot_low and 1.00 V at slow_cold_high, and VX is within 0.5 mV of it
+   just before PHI2 falls.
 
-Power at fast_passives_high
-   The column draws 206.2 uW at ff, 1.98 V and 105 C, above the 200 uW that the specification sets at the
-   typical corner, where it draws about 168 uW with the converting VCM divider.
+Power at 1.98 V
+   The column draws 222.1 uW at fast_passives_high and 206.6 uW at slow_cold_high, above the 200 uW that
+   the specification sets at the typical corner. The replica of the preamp that makes VCML and the clamp's
+   bias add about 8 uA to the 1.98 V corners.
 
 Autozero loop at ss, -40 C with res and cap low
-   The margin is 58.8 degrees against the 60 of the row, the least of any corner or crossing (62.7 in the
-   earlier record, on a core whose PHI1 switch was one finger with a dummy switch on XT). The PHI1 switch is
-   at its slowest there while C1 is at its smallest.
+   The margin is 58.3 degrees at slow_passives_low against the 60 of the row, the least of any corner or
+   crossing (58.8 in the earlier record). The PHI1 switch is at its slowest there while C1 is at its
+   smallest.
+
+Step capture above 100%
+   The rising step reads 103.52% at fast_hot_low and 101.56% at fast_passives_high, where the preamp's
+   cascode leaves saturation after the step (case S-7 of the review). The falling step reads 95.70% at
+   slow_hot and fast_passives_high, the lowest of the crossings. At slow_hot the falling-step deck now runs
+   to its end, where the earlier record stopped on its own pedestal check.
+
+Comparator latch in power-down
+   The first run of pd_current at fast_hot_low gave 60.7 uA: the operating point had the comparator's SR
+   latch with both NOR gates halfway, and nothing in power-down resolves it. The column harness now starts
+   each transient with the latch's q low, and pd_current there is 0.610 uA.
 
 CDAC at ff, 1.62 V and 105 C
-   XT moves by 0.86 LSB between 25 ns after a trial edge and the end of the trial, against 0.03 LSB or less
-   elsewhere, and the bridge node rises to 1.657 V, above the 1.62 V supply. The leak has not been traced to
-   a device yet. The bridge reset PMOS, whose well sits at VDDA, is the first suspect.
+   XT moves 0.023 LSB within a trial at fast_hot_low, where it moved 0.86 LSB while the bridge reset PMOS
+   conducted with the bridge node above the supply (design notes, Bridge reset PMOS conducting above VDDA).
 
 XT droop
-   With the PHI1 switch's single middle diffusion on XT the held top plate droops 0.019 to 0.059 mV/us at the
-   crossings, the most at fast_hot_low, within the 0.1 mV/us of the plan.
-
-VX above VDDA
-   VX rises above VDDA in the levels bench at fast_passives_high (2.173 V) and slow_cold_high (2.047 V), and
-   vx_swing, which adds a 20 mV step at the sample, takes it above VDDA at every crossing. The case is listed
-   in signoff/pending (dr3_vx_swing).
-
-Model bench at three crossings
-   The first run of the model bench stopped at fast_hot_low, slow_passives_low and slow_cold_high on a
-   dynamic gmin stepping that true gmin stepping followed in its own levels deck. Those three were run again
-   after the bench's failure words were mended (design notes, Model bench refusing a converged operating
-   point).
+   The held top plate droops 0.019 to 0.059 mV/us at the crossings, the most at fast_hot_low, within the
+   0.1 mV/us of the plan.

@@ -439,6 +439,20 @@ Clamp near the trip after a falling step
    offset and noise count double in that case. The diode is now at l 3: PO(t2) after a falling step at slow
    moves from 0.899 to 0.914 V, and VX's highest point rises by 0.04 V (vx_swing at 2c98cf1).
 
+Comparator latch halfway in power-down
+   pd_current at fast_hot_low read 60.7 uA on the column core: the operating point had the comparator's SR
+   latch with both NOR gates halfway and the output driver conducting, and nothing resolves it while the
+   latch clock is held. A minimum NMOS that held q low while PHI2 was high fixed the state but brought PHI2
+   down the column, and its trunks over the outer diffusions of the latch pair put 0.57 fF more on p1 than on
+   p2 and moved the offset without mismatch by -0.7 LSB at the crossings. It was taken out again. The column
+   harness now gives the latch's q an initial condition of 0 V, and pd_current is 0.610 uA there (signoff sim
+   at 352e5bc).
+
+Latch window of the noise bench after the redraw
+   With both latch inputs at VCML the noise bench took the end of the latch's integration from x1 alone, and
+   on one core x1 never fell by a PMOS threshold because x2 won at once (fast_hot_low and fast_passives_high).
+   The integration now ends when either output has fallen that far.
+
 Column model
 ------------
 
