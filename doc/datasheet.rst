@@ -18,13 +18,13 @@ can be powered down between rows and wakes up within 1 us.
                                      |             |
                                      +-[preamp]----+--PO--||C2||--VX--[StrongARM]--[SR]--CMP
                                                                   |
-                                                         PHI2 to VCM
+                                                         PHI2 to VCML (replica of PO at autozero)
     [bias_gen] IREF, PDA -> VBN, VBNC, VBC, VCM
     [controller] CLK, RSTN, PD, CMP -> PDA, SAMPLE, PHI1, PHI2, LCLK, D[9:0], DOUT[9:0], DRDY
 
 Every figure in this datasheet names its source: the extracted layout (comparator_core drawn and extracted,
 the other blocks as schematics with estimated wire loads, the controller as the kit's cell transistors), the
-schematic, or the model. The full run at a971485 is ``.ci/run`` in a fresh clone with an empty HOME and only the
+schematic, or the model. The full run at 352e5bc is ``.ci/run`` in a fresh clone with an empty HOME and only the
 distribution's python3 on PATH, on 2026-12-25, with the circuits, benches, logic and layout of this tree.
 
 Pins
@@ -148,8 +148,9 @@ Power-down and wake-up
 
 PD asserts the internal power-down PDA at once. With PDA high, IREF is shunted to VSS, the bias lines are
 pulled to their rails and VCM is held by its weak divider, so the analog draws leakage only. While PDA is low
-a second, stronger divider holds VCM at half the supply against the charge that C2, the bridge reset and the
-PHI2 switches take from it. DRDY is withheld for any frame in
+a second, stronger divider holds VCM at half the supply against the charge that the bridge reset and the
+autozero switch take from it. The latch inputs reset to VCML, which the comparator core makes from a replica of
+its preamp, off in power-down with VBC. DRDY is withheld for any frame in
 whose clocks c0 to c14 PD was high. A PD edge in c15 comes after DOUT was loaded from finished decisions,
 so that code keeps its DRDY. On release, PDA falls through two flip-flops and the controller waits 8 more
 clocks, so the first frame starts (c0) at most 11 clocks after PD falls and its sample follows 4.5 clocks
@@ -159,11 +160,10 @@ lies within 1 LSB of the steady code. Its DRDY follows 10.5 clocks later.
 The wake bench (bench/wake.spice, the whole column with the extracted core) converts a steady level near code
 464, raises PD in c13 of a frame, releases it 15 ns after a rising clock edge and converts six more frames.
 The frame that PD overlapped gives no DRDY, and the first conversion after release is within 1 LSB of the
-steady code at every corner: wake-up is 0.954 us (limit 2 us, stretch 1 us), in the full run at a971485 on the
-extracted core. VCM is 0.8970 V at every sample at tt, 0.8045 V at the first sample and 0.8059 V later at slow,
-and 0.9881 V at every sample at fast. At fast the first conversion reads 465 and the later ones 464, within the
-1 LSB of the definition. VCM's range of 0.8 to 1.0 V holds while the column converts. In power-down at fast it
-reaches 1.03 V, since C2 and the bridge give their charge back as PO returns to VDDA.
+steady code at every corner: wake-up is 0.954 us (limit 2 us, stretch 1 us), in the full run at 352e5bc on the
+extracted core, and all six conversions read 464 at every corner. VCM is 0.8981 V at every sample at tt,
+0.8071 V at the first sample and 0.8077 V later at slow, and 0.9891 V at every sample at fast, so VCM's range of
+0.8 to 1.0 V holds while the column converts.
 
 .. image:: wakeup.png
 
@@ -195,7 +195,7 @@ Electrical characteristics
 
 Corners: tt is typical at 1.8 V and 27 C with the pixel at 3.3 V; slow is ss at 1.62 V and -40 C with wiring
 and capacitors high and the pixel at 3.0 V; fast is ff at 1.98 V and 105 C with wiring and capacitors low and
-the pixel at 3.6 V. Noise and SNDR are taken at 105 C. Every figure is from the full run at a971485.
+the pixel at 3.6 V. Noise and SNDR are taken at 105 C. Every figure is from the full run at 352e5bc.
 "Extracted core" means the whole column with comparator_core drawn and extracted, the other analog blocks as
 schematics and the controller as the kit's cell transistors; C1 is taken on the CDAC's schematic.
 
@@ -211,39 +211,45 @@ schematics and the controller as the kit's cell transistors; C1 is taken on the 
      - source
    * - code error against the ideal transfer, 8 levels (LSB)
      - at most 5.5
-     - 0.11
-     - 0.11
-     - 0.93
+     - 0.110
+     - 0.116
+     - 0.112
      - extracted core
    * - INL, distance from the best-fit line, 8 levels (LSB)
      - at most 1.5
-     - 0.00
-     - 0.00
-     - 0.46
+     - 0.000
+     - 0.001
+     - 0.000
      - extracted core
    * - step capture, 20 mV step 2 ns after PHI1 falls (%)
      - at least 95
-     - 99.61
-     - 96.68
-     - 104.49
+     - 100.59
+     - 98.63
+     - 100.59
      - extracted core
    * - offset, abs(mean) + 3 sigma of 20 mismatch samples (LSB)
      - at most 4
-     - 2.14
-     - 1.83
-     - 2.91
+     - 2.17
+     - 1.74
+     - 2.84
+     - extracted core
+   * - latch decision near the trip point, slowest of 20 samples (ns)
+     - within the half clock of 31.25
+     - 2.12
+     - 3.16
+     - 2.99
      - extracted core
    * - droop of the held top plate XT (mV/us)
      - at most 0.1 (plan)
      - -0.020
-     - -0.018
+     - -0.019
      - -0.059
      - extracted core
    * - input-referred noise at 105 C (uV rms)
      - at most 300
-     - 190.04
-     - 182.40
-     - 211.07
+     - 193.77
+     - 188.58
+     - 217.20
      - extracted core, .noise estimate
    * - wake-up, PD falling to the first good sample (us)
      - at most 2 (stretch 1)
@@ -255,11 +261,11 @@ schematics and the controller as the kit's cell transistors; C1 is taken on the 
      - at most 2
      -
      -
-     - 0.99
+     - 1.14
      - extracted core
    * - active power, column current included (uW)
      - at most 200
-     - 167.76
+     - 183.53
      -
      -
      - extracted core
@@ -271,40 +277,46 @@ schematics and the controller as the kit's cell transistors; C1 is taken on the 
      - schematic
    * - series capacitance C2 (fF)
      - at most 50
-     - 41.69
-     - 47.89
-     - 36.05
+     - 39.80
+     - 46.02
+     - 34.19
      - extracted core
    * - phase margin of the autozero loop (deg)
      - at least 60
-     - 86.03
-     - 67.93
-     - 85.68
+     - 83.52
+     - 67.80
+     - 83.94
+     - extracted core
+   * - VX over the conversions of levels and step (V)
+     - within VSS and VDDA (plan)
+     - 0.40 to 1.51
+     - 0.43 to 1.50
+     - 0.34 to 1.47
      - extracted core
    * - model against transistors, 8 levels (LSB)
      - at most 1
      - 0
      - 0
-     - 1
+     - 0
      - model and extracted core
    * - SNDR near Nyquist at 105 C, worst of 8 CDAC mismatch draws (dB)
      - at least 56 (stretch)
-     - 53.34 (missed)
+     - 53.31 (missed)
      -
      -
      - model
 
-The noise terms at fast and 105 C, referred to the input (uV rms): preamp 112.8 sampled and 113.3 at the
-decision, bias 70.7 and 60.7, sf_load 55.6, latch 47.4, kT/C2 41.8 and its dummy 41.6, reference 24.3,
-CDAC 11.9 and 23.7, switches 12.4 and 3.1, the kT/C1 residue 0.04. The pixel's own follower, 121.2 uV, is
-the pixel's and is not counted.
+The noise terms at fast and 105 C, referred to the input (uV rms): preamp 115.2 sampled and 123.7 at the
+decision, bias 71.7 and 66.3, sf_load 55.6, latch 28.9, kT/C2 42.5 and its dummy 42.5, reference 4.2 and
+23.8, CDAC 12.2 and 26.2, switches 8.1 and 2.9, the latch's reset devices 5.8 and 4.4, the kT/C1 residue
+0.04. The pixel's own follower, 121.1 uV, is the pixel's and is not counted.
 
 Model
 -----
 
 rtl/weir_model.sv is a real-number SystemVerilog model of the column that runs in Verilator around the
 controller's own RTL. The column settles toward the pixel's level with tau_col. The preamp's output,
-referred to its input, follows the bottom plates with one pole, tau_sampled while PHI2 holds C2 on VCM and
+referred to its input, follows the bottom plates with one pole, tau_sampled while PHI2 holds C2 on VCML and
 tau_trial in the trials. At PHI2 falling it is held as the sample, with the kT/C1 residue
 sqrt(kT/C1) exp(-(t2 - t1)/tau_sampled), kT/C2 over the decision gain and the preamp's sampled noise added as
 seeded draws. In each trial the comparator keeps the bit while the CDAC's level, VREFN plus the sum of the
@@ -317,7 +329,7 @@ and both time constants from the core on its CDAC load in a frame's timing (benc
 column time constant from the pixel, load and CDAC (bench/model_column.spice), and the noise terms from the
 noise bench.
 
-The parameters and the match in the full run at a971485 (python/weir/model.py prints them; model, against the whole column
+The parameters and the match in the full run at 352e5bc (python/weir/model.py prints them; model, against the whole column
 with the extracted core on transistors):
 
 .. list-table::
@@ -328,43 +340,43 @@ with the extracted core on transistors):
      - slow
      - fast
    * - column time constant tau_col (ns)
-     - 5.286
-     - 4.081
-     - 6.332
-   * - preamp time constant with C2 on VCM, tau_sampled (ns)
-     - 4.331
-     - 5.042
-     - 3.430
+     - 5.343
+     - 4.233
+     - 6.343
+   * - preamp time constant with C2 on VCML, tau_sampled (ns)
+     - 4.003
+     - 4.765
+     - 3.239
    * - preamp time constant in the trials, tau_trial (ns)
-     - 3.112
-     - 3.771
-     - 2.602
+     - 3.241
+     - 3.875
+     - 2.711
    * - trip point at the input (mV)
-     - 0.198
-     - 0.018
-     - 0.356
+     - 0.185
+     - -0.004
+     - 0.159
    * - drift of the trip since the sample (V/s)
-     - -21.4
-     - -54.4
-     - +51.2
+     - +15.7
+     - +6.9
+     - +82.8
    * - preamp gain at the decision
-     - 20.16
-     - 20.68
-     - 18.66
+     - 20.20
+     - 21.26
+     - 18.24
    * - divider k at the latch
-     - 0.680
-     - 0.735
-     - 0.612
+     - 0.684
+     - 0.738
+     - 0.620
    * - model.match_max_lsb
      - 0
      - 0
-     - 1
+     - 0
 
 model.match_max_lsb is the largest difference between the model's code and the transistors' code over the
 8 levels. The trip point is taken at a frame's decision times, as the offset bench now takes it.
 
 Longer records use the model outside CI. ``make density`` converts a slow ramp over the whole range at each
-corner without noise (24576 conversions, the model parameters of the full run at a971485) and writes build/density/record.txt:
+corner without noise (24576 conversions, the model parameters of the full run at 352e5bc) and writes build/density/record.txt:
 
 .. list-table::
    :header-rows: 1
@@ -374,27 +386,27 @@ corner without noise (24576 conversions, the model parameters of the full run at
      - INL (LSB)
      - missing codes
    * - tt
-     - +0.025 / -0.060
-     - 0.051 (code 895)
+     - +0.025 / -0.018
+     - 0.041 (code 957)
      - 0
    * - slow
-     - +0.110 / -0.189
-     - 0.169 (code 767)
+     - +0.068 / -0.146
+     - 0.137 (code 767)
      - 0
    * - fast
      - +0.153 / -0.060
-     - 0.120 (code 895)
+     - 0.137 (code 959)
      - 0
 
 DNL is taken from the hits of codes 1 to 1022 against their mean, and INL is its running sum against the
 endpoint line. The INL steps at the carries of the LSB array, every 64 codes. With the XT droop cut, the trip's
-drift at fast is 51 V/s, where it was 458 V/s and gave +0.45 LSB of DNL at the major carry.
+drift at fast is 83 V/s, where it was 458 V/s and gave +0.45 LSB of DNL at the major carry.
 
 .. image:: inl.png
 
 model_sndr converts a coherent sine of 497.07 kHz (509 cycles in 1024 conversions) with 0.38 V amplitude at
-105 C under eight fixed CDAC mismatch draws of the kit's MIM matching: worst SNDR 53.34 dB over the
-eight (53.34, 55.41, 56.08, 56.55, 57.10, 57.14, 57.85 and 58.11 dB, two below 56), against the stretch goal of 56 dB.
+105 C under eight fixed CDAC mismatch draws of the kit's MIM matching: worst SNDR 53.31 dB over the
+eight (53.31, 57.21, 57.05, 56.01, 57.75, 57.98, 55.50 and 56.55 dB, two below 56), against the stretch goal of 56 dB.
 
 Controller
 ----------
@@ -402,7 +414,7 @@ Controller
 rtl/controller.sv is synthesised by Yosys to sky130_fd_sc_hd for the column's transistor benches
 (127 cells, 1616 transistors, ``make controller``) and placed and routed by the kit's stock OpenROAD flow
 (flow/run.py with flow/config.mk and flow/controller.sdc) in a die of 20 by 240 um, within the column's pitch of 20 um, with its
-own power grid (flow/pdn.tcl). The flow's results in the full run at a971485:
+own power grid (flow/pdn.tcl). The flow's results in the full run at 352e5bc:
 
 .. list-table::
    :header-rows: 1
@@ -431,7 +443,7 @@ own power grid (flow/pdn.tcl). The flow's results in the full run at a971485:
 LCLK is a gated clock: flow/controller.sdc declares it as the inverted clock that CLK generates through its
 gate, times CMP and the switch lines against it, and checks the gate's enable against CLK with data checks. The controller's self-checking bench (rtl/logic_tb.sv in Verilator) runs it around the
 model and checks the frame clock by clock, the codes against an ideal SAR on the same comparator decisions,
-PD in every phase of a frame and the wake wait: logic.failures 0 in the full run at a971485. Its reset bench
+PD in every phase of a frame and the wake wait: logic.failures 0 in the full run at 352e5bc. Its reset bench
 (rtl/reset_tb.sv in Icarus) finds 0 unknown outputs after reset.
 
 Curves
@@ -455,18 +467,9 @@ density records; they are generated files.
 Open items
 ----------
 
-These are the rows of signoff/pending, each with its figure in the full run at a971485 unless it names
+These are the rows of signoff/pending, each with its figure in the full run at 352e5bc unless it names
 another run:
 
-- the drawn core is not yet a column of the pitch, its latch is not drawn for matching, and its wiring lowers
-  the divider at the latch to 0.61 at fast (cases S-2 to S-4 of the review), all for the redraw.
-- VX leaves the rails in the bit trials: the levels bench takes it to 2.043 V at fast (VDDA 1.98 V) and
-  vx_swing to 2.192 V at fast.
-- the latch's time near its trip point at slow, 4.45 to 7.67 ns over 20 samples against the 5 ns of the bit
-  cycle's budget, inside the half clock of 31.25 ns it has.
-- VCM at slow, 0.805 V at the samples after release, 5 mV above the plan's 0.8 V.
-- step capture at fast, 104.49%, from the preamp's cascode leaving saturation after a step (case S-7).
 - the crossings of the specification's ranges, run outside CI (doc/crossings.rst), where the autozero loop
-  has 58.8 degrees at slow_passives_low, the CDAC misses at ff, 1.62 V and 105 C, the falling step stops on
-  its own check at slow_hot and the power at fast_passives_high is 206.2 uW.
-- the time of CI against the 180 CPU minutes of the budget (ci_time).
+  has 58.3 degrees at slow_passives_low, the rising step reads 103.52% at fast_hot_low and the column draws
+  222.1 uW at fast_passives_high and 206.6 uW at slow_cold_high.

@@ -429,8 +429,9 @@ Offset of the column core
    NMOS and less than the bench's 1/64 LSB for the cross-coupled PMOS. The input pair's threshold mismatch
    is most of the offset at every corner, divided by A k a (19.8 x 0.684 x 0.716 at tt, 20.6 x 0.738 x 0.742 at
    slow and 18.0 x 0.618 x 0.685 at fast, a being the divider at the latch). The pair is now w 8 in two fingers
-   each, which gave 2.18, 1.74 and 2.81 LSB on the same seeds (signoff sim at e367102). The gate capacitance
-   lowers a to 0.643, 0.674 and 0.608. Fast has the lowest A k a, so it stays the worst corner.
+   each, which gave 2.18, 1.74 and 2.81 LSB on the same seeds (signoff sim at e367102), and 2.17, 1.74 and
+   2.84 LSB in the full run at 352e5bc. The gate capacitance lowers a to 0.643, 0.674 and 0.609. Fast has the
+   lowest A k a, so it stays the worst corner, with a sigma of 0.92 LSB and a mean of 0.08 LSB.
 
 Clamp near the trip after a falling step
    With its diode at l 4 the PO clamp began about 1.15 V at slow, and after a falling 20 mV step PO sits at

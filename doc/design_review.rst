@@ -440,8 +440,8 @@ after the plan change of S-5 had a review of its own (below). The covering runs 
      - serious
      - The core is drawn as a column 14 um wide with a short channel above each row of devices and met3 trunks
        between rows. The layout script prints the width and height and stops above 20 um.
-     - make layout: 14.00 by 175.56 um ({AREA} um2 in signoff/core.toml), DRC clean and LVS matched in the
-       full run at {RUN}.
+     - make layout: 14.00 by 175.56 um (2457.8 um2 in signoff/core.toml, against 3366.5 before), DRC clean and LVS matched in the
+       full run at 352e5bc.
    * - S-3
      - The latch input fingers saw unequal diffusion lengths, the latch had no end dummies, p1 and p2 had
        unequal diffusion, the cross-coupled PMOS sat in two wells, and x1/x2, p1/p2 and s/r differed by 1.4,
@@ -452,7 +452,7 @@ after the plan change of S-5 had a review of its own (below). The covering runs 
        of diffusion. Every latch PMOS shares one well. The c2 bench's post script prints the extracted wiring
        of each matched pair, in signoff/core.toml and signoff/weir.toml.
      - make layout prints the diffusion lengths of each finger and stops if the LOD terms differ; the c2 bench
-       of the full run at {RUN}: x1/x2 8.68 and 8.61 fF, p1/p2 8.84 and 8.80, s/r 6.30 and 6.27, VX/VR 10.22
+       of the full run at 352e5bc: x1/x2 8.68 and 8.61 fF, p1/p2 8.84 and 8.80, s/r 6.30 and 6.27, VX/VR 10.22
        and 10.24, PO/PODUMMY 19.41 and 19.18 fF, the largest difference 0.23 fF.
    * - S-4
      - VX and VR carried 14.5 and 15.1 fF of wiring with 3.7 fF between them and XT 4.4 fF, so the divider
@@ -462,16 +462,18 @@ after the plan change of S-5 had a review of its own (below). The covering runs 
        their top plates and VSS tracks between VX and VR. XT is local to the preamp input. The offset bench
        prints A, k and the divider at the latch. The input pair was then doubled for offset, and its gate
        capacitance lowers the divider again.
-     - offset in the full run at {RUN}: VX/VR wiring 10.2 fF each with 0.73 fF between them, XT 3.4 fF;
-       A, k and a {AKA}.
+     - offset in the full run at 352e5bc: VX/VR wiring 10.2 fF each with 0.73 fF between them, XT 3.4 fF;
+       A, k and a 19.76, 0.684 and 0.643 at tt, 20.56, 0.738 and 0.674 at slow and 17.99, 0.618 and 0.609
+       at fast (means of 20 samples), against 18.3, 0.601 and 0.62 at fast on the first drawn core.
    * - S-5
      - VX left the rails in levels, step and vx_swing, up to 2.362 V at a crossing, after three remedies.
      - serious
      - VX and VR reset to VCML, from a replica of the preamp at a quarter of its current, and a static clamp
        holds PO about 0.45 V below VDDA. The replica alone cannot do it: VX's span over a conversion was
        2.17 V at slow_cold_high against its 1.98 V supply. The change had a review of its own (R-1 to R-4).
-     - vx_swing, levels and step in the full run at {RUN} and at every crossing (doc/crossings.rst):
-       {VXRANGE}.
+     - levels and step in the full run at 352e5bc: VX within 0.342 and 1.374 V in levels and 0.400 and
+       1.512 V in step at tt, slow and fast. vx_swing at tt, slow and fast at 352e5bc: 0.258 to 1.543 V. Every
+       crossing (doc/crossings.rst): 0.196 to 1.895 V, the highest at slow_cold_high with VDDA at 1.98 V.
    * - S-6
      - VCM settles over microseconds after release, and the code at fast moves from 464 to 465 with it.
      - moderate
@@ -487,7 +489,8 @@ after the plan change of S-5 had a review of its own (below). The covering runs 
        fast 0.9924 uA and power at tt 166.7 uW. The full run at a971485: VCM 0.8970 V at every sample at tt,
        0.8045 then 0.8059 V at slow and 0.9881 V at fast, wake-up 0.954 us, codes 464 at tt and slow. At fast the
        first conversion reads 465 and the five after it 464 with VCM unchanged, so that move is not VCM's, and
-       its cause is not traced.
+       its cause is not traced. In the full run at 352e5bc, on the column core, all six codes read 464 at
+       every corner.
    * - S-7
      - The stepped conversions at fast read 26.5 codes for a 19.87 mV step (103.5%), one code more than
        tt's, and the cause was not separated.
@@ -502,7 +505,8 @@ after the plan change of S-5 had a review of its own (below). The covering runs 
      - step on the extracted core of e004c7a, one run each: 103.52% at fast and 99.61% at tt. The same step 200 ns
        before PHI1 falls reads 25, 26, 26 and 25 codes (99.6%). The VBC diode at 3 um reads 101.56% at fast and
        97.66% at slow, at 3.5 um 100.59% at fast. A per-decision trace of XT, PO and VX - VR found the stepped
-       frames departing at D1.
+       frames departing at D1. On the column core the step reads 100.59% at fast and 98.63% at slow in the
+       full run at 352e5bc, and 103.52% at the crossing fast_hot_low, where the cascode still leaves saturation.
    * - S-8
      - make deps ran pip on the system python, which stops with externally-managed-environment where
        python3 is the distribution's own.
@@ -608,8 +612,9 @@ VCM's steps at the PDA edges under 6 mV and its start-up within 1.5 us.
        lowest within frames at slow, with a sigma of 1.5 mV over 20 seeds (0.799 V at three sigma by adding
        the two, which no run simulated together).
      - minor
-     - None in this change. The redraw takes the latch's reset level from a replica of the preamp's autozero
-       level, and VCM's range is set again with it (vcm_level in signoff/pending).
+     - None in this change. The column core resets the latch to VCML from a replica of the preamp, so VCM now
+       sets only the bridge reset and the autozero switch's middle node. In the full run at 352e5bc VCM is
+       0.8071 then 0.8077 V at slow in wake, and levels there converts every level within 0.116 LSB.
      - wake at slow in the review: every code steady, VCM 0.8045 V at the first sample.
 
 Review of the latch reset level and the PO clamp
@@ -641,20 +646,22 @@ at tt 174.9 uW and the replica's noise common to VX and VR.
      - serious
      - Each reset switch is a transmission gate with a low-threshold PMOS (w 1, l 0.35) on PHI2B, made by two
        minimum inverters, one each side of the axis. vx_swing prints VX - VCML just before PHI2 falls.
-     - vx_swing at slow at 2c98cf1: VX within 2.1 mV of VCML. step and step_falling in the full run at {RUN}
-       and at the crossings: {STEPS}.
+     - vx_swing at slow at 2c98cf1: VX within 2.1 mV of VCML. step and step_falling in the full run at 352e5bc
+       and at the crossings: step 100.59, 98.63 and 100.59% at tt, slow and fast; at the crossings step 99.61 to
+       103.52% and step_falling 95.70 to 99.61%.
    * - R-2
      - The copy of the clamp's junction on PODUMMY, an off low-threshold PMOS from PODUMMY to VSS, drew 0.705 uA
        in power-down at fast (pd_current 1.503 uA on the schematic against 0.798 uA on main).
      - moderate
      - Its drain is on VDDA, where PODUMMY sits.
-     - pd_current on the extracted core at b32f864: 0.949 uA at fast; {PD} in the full run at {RUN}.
+     - pd_current on the extracted core at b32f864: 0.949 uA at fast; 1.143 uA in the full run at 352e5bc, where the column harness sets the
+       comparator's latch state.
    * - R-3
      - The schematic did not describe the drawn core: ten fingers of the input device against eight, and end
        dummies on p2 that the old drawing had no place for.
      - minor
      - The core is redrawn from this schematic (cases S-2 and S-3).
-     - LVS matched in signoff/core.toml in the full run at {RUN}.
+     - LVS matched in signoff/core.toml in the full run at 352e5bc.
    * - R-4
      - The clamp is not off at PO(t2) after a falling step: at slow it drew 0.68 uA with PO(t2) at 0.915 V,
        about the load's conductance, so the preamp's gain near that trip roughly halves.

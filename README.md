@@ -27,47 +27,48 @@ pixel (bench) --COL (1 pF)--+--[sf_load]           VREFP VREFN (bench)
 comparator_core is drawn and extracted with its wiring capacitance, and every column figure below simulates that
 extraction. The other analog blocks are schematics with estimated wire loads and the controller runs as the kit's
 cell transistors; the model rows come from the real-number model. Full run: `.ci/run` in a fresh clone with an
-empty HOME and only the distribution's python3 on PATH, on 2026-12-25 at commit a971485, whose circuits,
+empty HOME and only the distribution's python3 on PATH, on 2026-12-25 at commit 352e5bc, whose circuits,
 benches, logic and layout are those of this tree (`signoff run` on signoff/core.toml and signoff/weir.toml, both
 SIGNOFF PASS). doc/datasheet.rst gives every figure at tt, slow and fast.
 
 | row | limit | result | worst corner | status |
 |---|---|---|---|---|
 | convert_tt, code error at tt | at most 5.5 LSB | 0.11 LSB | tt | met |
-| convert, code error | at most 5.5 LSB | 0.93 LSB | fast | met |
-| inl, distance from the best-fit line | at most 1.5 LSB | 0.46 LSB | fast | met |
-| step_capture | at least 95% | 96.68% | slow | met |
-| offset, abs(mean) + 3 sigma of 20 | at most 4 LSB | 2.91 LSB (2.14 at tt, 1.83 at slow) | fast | met |
-| noise at 105 C (an estimate from .noise) | at most 300 uV rms | 211.1 uV | fast | met |
+| convert, code error | at most 5.5 LSB | 0.116 LSB | slow | met |
+| inl, distance from the best-fit line | at most 1.5 LSB | 0.001 LSB | slow | met |
+| step_capture | at least 95% | 98.63% | slow | met |
+| offset, abs(mean) + 3 sigma of 20 | at most 4 LSB | 2.84 LSB (2.17 at tt, 1.74 at slow) | fast | met |
+| noise at 105 C (an estimate from .noise) | at most 300 uV rms | 217.2 uV | fast | met |
 | wakeup | at most 2 us | 0.954 us | every corner | met |
-| pd_current | at most 2 uA | 0.99 uA | fast | met |
-| power | at most 200 uW | 167.8 uW | tt | met |
+| pd_current | at most 2 uA | 1.14 uA | fast | met |
+| power | at most 200 uW | 183.5 uW | tt | met |
 | c1 | at most 64 fF | 59.8 fF | slow | met |
-| c2, in the column and on the drawn core alone | at most 50 fF | 47.9 fF | slow | met |
-| az_phase_margin | at least 60 deg | 67.9 deg | slow | met |
-| model_match, model against transistors on the 8 levels | at most 1 LSB | 1 LSB | fast | met |
+| c2, in the column and on the drawn core alone | at most 50 fF | 46.0 fF | slow | met |
+| az_phase_margin | at least 60 deg | 67.8 deg | slow | met |
+| model_match, model against transistors on the 8 levels | at most 1 LSB | 0 LSB | every corner | met |
 | logic_bench, failures of the controller's bench | 0 | 0 | | met |
 | reset_test, unknown outputs | 0 | 0 | | met |
 | flow: router violations, derate | 0, at least 5% | 0, 5% | | met |
 | flow: setup and hold slack, ss_n40C_1v60 | at least 0 | 7.954 ns, 0.590 ns | | met |
 | flow: setup and hold slack, ff_n40C_1v95 | at least 0 | 9.437 ns, 0.148 ns | | met |
-| DRC, LVS and extraction of comparator_core | clean, matched | clean, matched, 3366.5 um2 | | met |
+| DRC, LVS and extraction of comparator_core | clean, matched | clean, matched, 14.0 by 175.6 um (2457.8 um2) | | met |
 | wakeup_1us (stretch) | at most 1 us | 0.954 us | every corner | printed, met |
-| model_sndr (stretch), worst of 8 mismatch draws | at least 56 dB | 53.34 dB (2 of 8 below 56) | tt, 105 C | printed, missed |
+| model_sndr (stretch), worst of 8 mismatch draws | at least 56 dB | 53.31 dB (2 of 8 below 56) | tt, 105 C | printed, missed |
 
 The four planted faults are caught in that run: the PHI1 switch drawn long and standard-threshold fails
 az_phase_margin, the MSB array's units drawn at 1.15 um square against the 1.05 um of the LSB array and the
 bridge moves the model's bit weights and fails c1 at slow, the dummy C2 drawn narrow fails LVS of the core, and
 the output register without its reset fails reset_test.
 
-The held top plate XT droops 0.059 mV/us at fast and 105 C (offset bench), within the 0.1 mV/us of the plan,
-since only the PHI1 switch's middle diffusion touches XT. The offset bench finds the trip in the ten trials of a
-frame. VCM is steady from the first sample after release. The step bench reads 104.49% at fast, where a step
-after PHI1 falls takes the preamp's cascode out of saturation and the latch's kickback reaches XT (case S-7 of
-the review). VX leaves the rails during the bit trials, which is listed as open: the levels bench takes it to
-2.043 V at fast (VDDA 1.98 V) and 1.824 V at tt (1.8 V), and vx_swing, a full-scale trial after a 20 mV step on
-the core alone, to 2.192 V at fast. The crossings of the specification's ranges are in doc/crossings.rst, and
-every bench of the column runs to its end at each of them.
+VX, the latch input behind C2, stays between 0.34 and 1.51 V over the conversions of levels and step at tt,
+slow and fast, and between 0.20 and 1.90 V at the crossings (vx_swing at slow_cold_high, VDDA 1.98 V). The latch
+resets VX and VR to VCML, a replica of the preamp's autozero level taken 0.2 V up its load, and a static clamp
+holds PO about 0.45 V below VDDA. The offset bench finds the trip in the ten trials of a frame: the latch decides
+within 3.16 ns at slow near the trip point, against the half clock of 31.25 ns that it has, and the held top
+plate XT droops 0.059 mV/us at fast. The crossings of the specification's ranges are in doc/crossings.rst:
+every bench of the column runs to its end at each of them, and the autozero loop's 58.3 degrees at
+slow_passives_low, a step capture of 103.52% at fast_hot_low and the power at the 1.98 V crossings are listed
+there as open.
 
 The follower transconductance gm + gmb is an input condition of the column: at least 175 uS at 20 uA (the bench
 pixel gives 214 to 316 uS over COL 0.6 to 1.4 V at every corner, so the column time constant is at most 6 ns).
@@ -153,10 +154,11 @@ comparator_core is drawn by one gdstk script (`make layout` writes build/gds/com
 deck and in Magic, matches it against the schematic in netgen, extracts it with capacitance and holds C2 to its
 row, and signoff/weir.toml simulates that extraction in every column bench.
 
-The core is a column 14 um wide and 164 um high, shown on its side in the picture with its bottom on the left.
+The core is a column 14 um wide and 175.6 um high, shown on its side in the picture with its bottom on the left.
 From the bottom up it holds the SR latch and its output driver, the StrongARM latch mirrored about its tail
 switch, the input pair in two mirrored islands (dummy, VX finger, VR finger, dummy and the reverse, so that every
-finger sees 1.55 and 2.65 um of diffusion on its two sides), the PHI2 switches, C2 beside its dummy with a VSS
+finger sees 1.55 and 2.65 um of diffusion on its two sides), the PHI2 transmission gates (their PMOS row, then
+their NMOS row, each with one PHI2B inverter on either side of the axis), C2 beside its dummy with a VSS
 shield between their top plates and the load capacitors above them, the autozero switches with the preamp input
 over them, the cascode, the phase inverters, the clamp, the load and replica resistors as straight strips, and the
 replica's transistors. Each net runs on a short track in the channel beside its devices, and nets that span rows
@@ -188,7 +190,7 @@ beside XT's riser, with xs4, takes back xs2's channel charge, and its length set
 | none (VX swing) | bench/vx_swing.spice | vx_swing.vx_min_v, vx_swing.vx_max_v, vx_swing.margin_v, vx_swing.reset_error_v | (`signoff sim` and `make crossings` only, since `signoff run` runs benches with rows) |
 
 The two step decks set their pedestals and the sign of the step and share bench/step_frames.spice. The whole-column decks share bench/harness.spice, which runs them in gear integration with KLU at the reltol
-that each deck sets (3e-4), and bench/replica.spice, which finds the floating-diffusion level for each column voltage on a replica of the
+that each deck sets (3e-4) and starts each transient with the comparator's SR latch at q low, and bench/replica.spice, which finds the floating-diffusion level for each column voltage on a replica of the
 follower, sink and bias. The offset deck autozeroes and samples at a DC level and then searches the trip point by successive
 approximation in the ten trials of a frame (8 LSB first, a 64th of an LSB last, the D0 decision 656 ns after the sample). Every
 deck's post script refuses a run whose log shows that ngspice reached its operating point only through its transient fallback.
@@ -202,20 +204,17 @@ the way is in doc/design_notes.rst.
 
 .ci/run installs the distribution's venv package where python3 lacks it, builds the Python environment, checks
 that the tools are present and calls `make check`, printing the time of each step. The controller is 127 cells
-and 1,616 transistors (printed by `make controller`). In the full run at a971485 (a fresh clone with an empty
-HOME and only the distribution's python3 on PATH) `make check` took 2302 s on 8 cores and the whole of .ci/run
-38.6 minutes (the limit is 60 minutes, the aim 30), and it used 227.9 CPU minutes, user and system
-(`/usr/bin/time` around it). The benches' single-threaded runs, the faults included, added up to 229.8 minutes
-by the times of the files in each run folder: step 56.5 (3 runs), levels 55.1, model 47.5 (its parameter decks
-and its own transistor levels), wake 42.1, offset 11.3 (60 runs), power 7.4, the faults 2.4 and every other
-bench under 3. The model's own transistor levels took 46.4 of those minutes (15.3 at tt, 17.0 at slow, 14.1 at
-fast), so the benches without them used 183.4 minutes against the budget of 150 with the extracted core, and
-229.8 against the 180 of the budget with them. Both are missed, and ci_time stays in signoff/pending. At slow
-the whole-column operating points of levels, step, wake and the model's levels converge by true gmin stepping
-after dynamic gmin stepping fails (their logs hold 'Dynamic gmin stepping failed'), and no log of the run
-holds 'source stepping failed' or 'Transient op started'. The
-whole-column decks run 35 to 43% longer than in the run at aca1631 (step 41.5, levels 40.5, wake 29.5 minutes).
-The cause is not separated. At these rates a 2-core machine needs about 115 minutes, within CI's 120.
+and 1,616 transistors (printed by `make controller`). In the full run at 352e5bc (a fresh clone with an empty
+HOME and only the distribution's python3 on PATH, alone on the machine) `make check` took 1619 s on 8 cores and
+the whole of .ci/run 27.2 minutes (the limit is 60 minutes, the aim 30), and it used 161.3 CPU minutes, user and
+system (`/usr/bin/time` around it). The benches' single-threaded runs, the faults included, added up to 161.4
+minutes by the times of the files in each run folder: step 38.4 (3 runs), levels 36.4, model 35.2 (its parameter
+decks and its own transistor levels), wake 29.7, offset 8.6 (60 runs), power 5.1, the faults 2.3 and every other
+bench under 3. The model's own transistor levels took 34.3 of those minutes (11.5 at tt, 12.2 at slow, 10.6 at
+fast), so the benches without them used 127.1 minutes against the budget of 150 with the extracted core, and
+161.4 against the 180 of the budget with them. The whole-column decks ran about 30% shorter than in the run at
+a971485 (step 56.5, levels 55.1, wake 42.1 minutes), on circuits that differ in the comparator core; the cause of
+that difference was not separated, and the times of runs on this machine have moved by tens of percent before.
 
 The same benches ran 406 minutes at 8ff30a3 and 190.9 at b9fc1ba, whose decks differ from these only in the step
 and power limits below: the time of a run moves by tens of percent between runs on this machine, so a deck's speed
