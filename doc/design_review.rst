@@ -672,6 +672,20 @@ at tt 174.9 uW and the replica's noise common to VX and VR.
        input.
      - step_falling at slow at the crossings and in the review's ramp with transmission gates: 100% at slow.
 
+Review of the bench changes for the column core
+-----------------------------------------------
+
+Three changes of bench method were given to one reviewer who had no part in them, with the specification: the
+c2 bench's meter on VX with VCML held at ac ground, the column harness's initial condition on the comparator's
+SR latch, and the noise bench's latch window from the first of x1 and x2 to fall, with the phase nets counted
+only where an inverter drives them. It found no failing case. The c2 bench reads 39.804 fF at tt where the MIM
+alone is 37.845 fF and the extracted PO to VX wiring 1.959 fF, and no other coupling reaches the figure above
+1e-5 of it. With the latch started the other way pd_current reads 0.956 uA at fast and 0.517 uA at ff, 1.62 V,
+105 C, against 1.143 and 0.610 uA with the initial condition, so the condition chosen is the higher of the two.
+The first of x1 and x2 can only shorten the latch window and raise the latch term (28.9 of 217.2 uV at fast),
+and with the core's present devices the old and new phase rules give the same phase nets. It did not run
+levels, step, wake or power with the latch started high, or the noise bench.
+
 Changes to the plan since the review
 ------------------------------------
 
