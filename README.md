@@ -215,6 +215,9 @@ fast), so the benches without them used 127.1 minutes against the budget of 150 
 161.4 against the 180 of the budget with them. The whole-column decks ran about 30% shorter than in the run at
 a971485 (step 56.5, levels 55.1, wake 42.1 minutes), on circuits that differ in the comparator core; the cause of
 that difference was not separated, and the times of runs on this machine have moved by tens of percent before.
+A second full run at cf80f19, whose tree differs from 352e5bc only in documents, plots and signoff/pending, gave
+the same figures and both SIGNOFF PASS in 29.2 minutes and 167.0 CPU minutes, its benches 169.0 minutes with the
+model's own levels (38.8 of them) and 130.2 without.
 
 The same benches ran 406 minutes at 8ff30a3 and 190.9 at b9fc1ba, whose decks differ from these only in the step
 and power limits below: the time of a run moves by tens of percent between runs on this machine, so a deck's speed
