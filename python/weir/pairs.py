@@ -6,37 +6,34 @@ python3 -m weir.pairs CELLS.spice
 import sys
 from pathlib import Path
 
+from weir import azloop
+
 CELL = "comparator_core"
 PAIRS = (("x1", "x2"), ("p1", "p2"), ("s", "r"), ("vx", "vr"), ("po", "podummy"))
 
 
 def capacitors(text, cell=CELL):
     """Every capacitor of the cell's subcircuit as (net, net, farads), nets in lower case."""
-    inside = False
+    try:
+        circuit = azloop.subcircuits(text).get(cell)
+    except ValueError as error:
+        raise ValueError(f"no complete subcircuit {cell}: {error}") from None
+    if circuit is None:
+        raise ValueError(f"no complete subcircuit {cell}")
     found = []
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
+    for words in circuit.elements:
+        if words[0][0] != "c":
             continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-            continue
-        if keyword == ".ends":
-            if inside:
-                return found
-            continue
-        if inside and keyword[0] == "c":
-            if len(words) < 4:
-                raise ValueError(f"line {number}: a capacitor needs two nets and a value: {line}")
-            try:
-                value = float(words[3])
-            except ValueError:
-                raise ValueError(f"line {number}: {words[3]} is not a capacitance") from None
-            if value < 0:
-                raise ValueError(f"line {number}: negative capacitance {value}")
-            found.append((words[1].lower(), words[2].lower(), value))
-    raise ValueError(f"no complete subcircuit {cell}")
+        if len(words) < 4:
+            raise ValueError(f"{words[0]}: a capacitor needs two nets and a value")
+        try:
+            value = azloop.number(words[3])
+        except ValueError:
+            raise ValueError(f"{words[0]}: {words[3]} is not a capacitance") from None
+        if value < 0:
+            raise ValueError(f"{words[0]}: negative capacitance {value}")
+        found.append((words[1], words[2], value))
+    return found
 
 
 def wiring(found):
