@@ -315,10 +315,30 @@ Autozero loop at ss, -40 C with res and cap low
    smallest.
 
 Step capture above 100%
-   The rising step reads 103.52% at fast_hot_low and 101.56% at fast_passives_high, where the preamp's
-   cascode leaves saturation after the step (case S-7 of the review). The falling step reads 95.70% at
-   slow_hot and fast_passives_high, the lowest of the crossings. At slow_hot the falling-step deck now runs
-   to its end, where the earlier record stopped on its own pedestal check.
+   The rising step reads 103.52% at fast_hot_low and 101.56% at fast_passives_high. The step deck at
+   fast_hot_low was run again with XT, PO, VX, VR and the latch nodes saved (the circuits of 2c98cf1) and read
+   at the last five decisions of each frame: every stepped frame reads one code above the floor of its
+   sampled level, every plain frame but one reads the floor. In the stepped frames PO sits at 0.35 to 0.37 V
+   at the decisions against 0.54 to 0.56 V in the plain ones, the preamp's cascode is out of saturation there,
+   and the latch's kickback moves XT by -0.27 to -0.29 mV within 3 ns of the clock edge against -0.08 mV in
+   the plain frames. At the D0 decision of frames 2, 4 and 6 the latch decided VX above VR with VX - VR at
+   -3.5, -2.6 and -1.7 mV before the edge. This is case S-7 of the review.
+
+Step downward at 95.7%
+   The falling step reads 95.70% at slow_hot and fast_passives_high, the lowest of the crossings, and the
+   deck now runs to its end at slow_hot, where the earlier record stopped on its own pedestal check. The same
+   trace at slow_hot: the stepped frames read 453, 453, 453 and 454 where the floors of their sampled levels
+   are 452, 452, 452 and 453. PO sits at 0.78 to 0.80 V at their decisions against 0.61 to 0.64 V in the
+   plain frames, near the PO clamp's onset at 105 C, and the gain from XT to VX - VR near the trip falls from
+   about 10 in the plain frames to about 5. VX - VR crosses zero at XT about 0.35 mV above its sampled value
+   in the stepped frames against 0.05 mV in the plain ones, about half an LSB at the input (review case R-4).
+
+Levels at slow_cold_high
+   levels reads a code error of 0.312 LSB and an INL of 0.298 LSB there, against 0.11 and 0.001 elsewhere.
+   Its sixth level was sampled at 1.16235 V, 0.5 mV below the 1.16285 V of the other crossings, so its
+   ideal code is 719.31, and the column converts it to 719, the floor of that level. The code is the
+   converter's right answer for the column voltage at the sample; the column settled 0.5 mV lower there than
+   the replica search set it, which was not traced further.
 
 Comparator latch in power-down
    The first run of pd_current at fast_hot_low gave 60.7 uA: the operating point had the comparator's SR

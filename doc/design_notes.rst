@@ -410,21 +410,26 @@ Reset switch that could not pass the latch's reset level
    ss, 1.62 V, -40 C, where it was 30 kOhm at the 0.80 V of VCM, so VX was not reset by the sample and the
    step benches on the schematic captured 40% of a rising step and 2% of a falling one (the review's case
    R-1). Each switch is now a transmission gate with a low-threshold PMOS of w 1, l 0.35 on PHI2B, 18 kOhm
-   there. vx_swing prints VX - VCML just before PHI2 falls, within 2.1 mV at slow (signoff sim at 2c98cf1).
+   there. vx_swing prints VX - VCML just before PHI2 falls, within 2.1 mV at slow (signoff sim at 2c98cf1,
+   extracted core).
 
 Dummy that leaked in power-down
    The copy of the clamp's junction on PODUMMY, an off low-threshold PMOS, had its drain on VSS and drew
    0.70 uA at fast in power-down, which took pd_current on the extracted core from 0.99 to 1.65 uA. Its drain
-   is now on VDDA, where PODUMMY sits, and pd_current is 0.949 uA (signoff sim at b32f864).
+   is now on VDDA, where PODUMMY sits, and pd_current is 0.949 uA (signoff sim at b32f864, extracted core).
 
 C2 bench without a meter on its charge
    The c2 bench took C2's charge through the core's VCM pin, which no longer carries it once the PHI2 switches
-   go to VCML, and read 1.39 fF. The bench now reaches VX by its name inside the core through a 1 F capacitor
-   to a zero-volt meter, open at the operating point, and C2 is the charge that PO's swing drives into VX.
+   go to VCML, and read 1.39 fF. A meter on VCML instead read 50.57 fF at slow on the extracted core, over the
+   row, because PO's 4.6 fF of wiring to the VCML trunk pushed charge through the closed switch as well. The
+   bench now reaches VX by its name inside the core through a 1 F capacitor to a zero-volt meter, open at the
+   operating point, holds VCML at ac ground the same way, and C2 is the charge that PO's swing drives into VX:
+   46.02 fF at slow, the MIM's 44.06 fF and 1.96 fF of PO to VX wiring (signoff sim at c9bcf49, extracted
+   core).
 
 Offset of the column core
    The first column core gave 3.12, 2.61 and 3.95 LSB at tt, slow and fast (20 samples each, signoff sim at
-   58efd3a), against the 4 LSB row and the 3 LSB aim. A gate offset of 5 mV on one device at a time, on the
+   58efd3a, extracted core), against the 4 LSB row and the 3 LSB aim. A gate offset of 5 mV on one device at a time, on the
    extracted core at tt, moved the trip by 0.625 LSB for the latch input pair, 0.062 LSB for the cross-coupled
    NMOS and less than the bench's 1/64 LSB for the cross-coupled PMOS. The input pair's threshold mismatch
    is most of the offset at every corner, divided by A k a (19.8 x 0.684 x 0.716 at tt, 20.6 x 0.738 x 0.742 at
@@ -438,21 +443,31 @@ Clamp near the trip after a falling step
    0.9 V at the sample, where the clamp drew 0.68 uA and halved the preamp's gain near the trip (the review's
    findings). The trip is still PO(t2), since the clamp is static, so the capture holds, but the latch's
    offset and noise count double in that case. The diode is now at l 3: PO(t2) after a falling step at slow
-   moves from 0.899 to 0.914 V, and VX's highest point rises by 0.04 V (vx_swing at 2c98cf1).
+   moves from 0.899 to 0.914 V, and VX's highest point rises by 0.04 V (vx_swing at 2c98cf1, extracted core).
 
 Comparator latch halfway in power-down
    pd_current at fast_hot_low read 60.7 uA on the column core: the operating point had the comparator's SR
    latch with both NOR gates halfway and the output driver conducting, and nothing resolves it while the
    latch clock is held. A minimum NMOS that held q low while PHI2 was high fixed the state but brought PHI2
    down the column, and its trunks over the outer diffusions of the latch pair put 0.57 fF more on p1 than on
-   p2 and moved the offset without mismatch by -0.7 LSB at the crossings. It was taken out again. The column
-   harness now gives the latch's q an initial condition of 0 V, and pd_current is 0.610 uA there (signoff sim
-   at 352e5bc).
+   p2 and moved the offset without mismatch by -0.7 LSB at the crossings. Its extra trunks also pushed the VX
+   and VR trunks next to each other on the axis (1.49 fF between them), so the layout script now fixes VX's
+   lane. The device was taken out again. The column harness now gives the latch's q an initial condition of
+   0 V, and pd_current is 0.610 uA there (signoff sim at 352e5bc, extracted core).
 
 Latch window of the noise bench after the redraw
    With both latch inputs at VCML the noise bench took the end of the latch's integration from x1 alone, and
    on one core x1 never fell by a PMOS threshold because x2 won at once (fast_hot_low and fast_passives_high).
-   The integration now ends when either output has fallen that far.
+   The integration now ends when either output has fallen that far. With the same hold device in the core,
+   python/weir/noise.py counted q as a phase net, since a device gated by PHI2 pulled it to a rail, and then
+   took the whole SR latch for switches. A net now counts as a phase only where an inverter drives it.
+
+Latch time read from a failed measure
+   The offset bench took each trial's latch decision from a measure that keeps its old value when it fails,
+   and on the schematic at fast the last trial, a 64th of an LSB from the trip, had not decided in its half
+   clock and read -61.7 ns while latch_ns still printed the largest of the others. Each measure now starts
+   from zero, and a trial that has not decided is counted in undecided_trials (none in the full run at
+   352e5bc).
 
 Column model
 ------------

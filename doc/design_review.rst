@@ -506,7 +506,10 @@ after the plan change of S-5 had a review of its own (below). The covering runs 
        before PHI1 falls reads 25, 26, 26 and 25 codes (99.6%). The VBC diode at 3 um reads 101.56% at fast and
        97.66% at slow, at 3.5 um 100.59% at fast. A per-decision trace of XT, PO and VX - VR found the stepped
        frames departing at D1. On the column core the step reads 100.59% at fast and 98.63% at slow in the
-       full run at 352e5bc, and 103.52% at the crossing fast_hot_low, where the cascode still leaves saturation.
+       full run at 352e5bc, and 103.52% at the crossing fast_hot_low. A trace of that deck there (doc/crossings.rst)
+       has every stepped frame one code above its floor, PO at 0.35 to 0.37 V at the decisions and the latch's
+       kickback moving XT by -0.28 mV against -0.08 mV in the plain frames, so the cascode still leaves
+       saturation there.
    * - S-8
      - make deps ran pip on the system python, which stops with externally-managed-environment where
        python3 is the distribution's own.
@@ -670,7 +673,9 @@ at tt 174.9 uW and the replica's noise common to VX and VR.
        instead of 4, which moves its onset up: PO(t2) after a falling step at slow is 0.914 V against 0.899 V
        on the extracted core. The latch's offset and noise for such a sample still count more than at a DC
        input.
-     - step_falling at slow at the crossings and in the review's ramp with transmission gates: 100% at slow.
+     - The review's ramp with transmission gates: 100% at slow. step_falling at the crossings reads 95.70% at
+       slow_hot, where a trace of the deck shows the gain from XT to VX - VR near the trip halved in the stepped
+       frames (PO at 0.78 to 0.80 V) and their trip 0.3 mV higher at XT, half an LSB at the input.
 
 Review of the bench changes for the column core
 -----------------------------------------------

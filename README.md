@@ -218,6 +218,9 @@ that difference was not separated, and the times of runs on this machine have mo
 A second full run at cf80f19, whose tree differs from 352e5bc only in documents, plots and signoff/pending, gave
 the same figures and both SIGNOFF PASS in 29.2 minutes and 167.0 CPU minutes, its benches 169.0 minutes with the
 model's own levels (38.8 of them) and 130.2 without.
+In both runs the whole-column operating points at slow (levels, step, wake and the model's own levels) converge
+by true gmin stepping after dynamic gmin stepping fails (their logs hold 'Dynamic gmin stepping failed'), and no
+log holds 'source stepping failed' or 'Transient op started'.
 
 The same benches ran 406 minutes at 8ff30a3 and 190.9 at b9fc1ba, whose decks differ from these only in the step
 and power limits below: the time of a run moves by tens of percent between runs on this machine, so a deck's speed
