@@ -218,7 +218,10 @@ that difference was not separated, and the times of runs on this machine have mo
 A second full run at cf80f19, whose tree differs from 352e5bc only in documents, plots and signoff/pending, gave
 the same figures and both SIGNOFF PASS in 29.2 minutes and 167.0 CPU minutes, its benches 169.0 minutes with the
 model's own levels (38.8 of them) and 130.2 without.
-In both runs the whole-column operating points at slow (levels, step, wake and the model's own levels) converge
+The last full run, at e2e56bd (the pair report read through the project's netlist reader, and documents), gave
+the same figures and both SIGNOFF PASS in 28.7 minutes and 161.7 CPU minutes, its benches 161.5 minutes with
+the model's own levels (37.2 of them) and 124.3 without, against the budgets of 180 and 150.
+In all three runs the whole-column operating points at slow (levels, step, wake and the model's own levels) converge
 by true gmin stepping after dynamic gmin stepping fails (their logs hold 'Dynamic gmin stepping failed'), and no
 log holds 'source stepping failed' or 'Transient op started'.
 
